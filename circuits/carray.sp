@@ -1,0 +1,35 @@
+* Sampling and DAC capacitor array
+
+.subckt carray X BP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT
+
+* Unit cell is cap_mim_m3_1 2 um x 2 um (9.2 fF, 0.22 % sigma). Top plates (c0) are X.
+* Every group sets mult equal to m, so that its mismatch draw has the group's sigma.
+
+* Sampling capacitor
+XCS X BP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=150 mult=150 $ 150 units set the 8.192 V full scale with VREF = 1.2 V
+
+* Binary DAC
+XC9 X B9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512 $ MSB group
+XC8 X B8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=256 mult=256
+XC7 X B7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=128 mult=128
+XC6 X B6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=64 mult=64 $ also the calibration pedestal
+XC5 X B5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32 mult=32
+XC4 X B4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
+XC3 X B3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+XC2 X B2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
+XC1 X B1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+XC0 X B0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 $ LSB
+XCT X BT sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 $ terminating unit, makes the DAC 1,024 units
+
+* Dummy ring
+XCD BT BT sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=144 mult=144 $ ring around a 35 x 34 array, plates shorted
+
+* Estimated wire loads
+CWX X 0 250f $ wire estimate, X tree on met4 across the array
+CWBP BP 0 60f $ wire estimate, BP tree to the 150 units and the switch
+CWB9 B9 0 80f $ wire estimate, bottom-plate met3 of 512 units
+CWB8 B8 0 40f $ wire estimate
+CWB7 B7 0 20f $ wire estimate
+CWB6 B6 0 10f $ wire estimate
+
+.ends carray

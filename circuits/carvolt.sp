@@ -1,0 +1,62 @@
+* Carvolt top level
+
+.subckt carvolt VIN VREF CLK RST_N DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE CALIBRATING VDD VSS
+
+* Clock and reset buffers
+XCLK1 CLK VSS VSS VDD VDD CLKA sky130_fd_sc_hd__clkbuf_2
+XCLK2 CLKA VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_4
+XRST RST_N VSS VSS VDD VDD RSTI sky130_fd_sc_hd__buf_1
+
+* Controller
+* The controller runs in Icarus through d_cosim, and the model card carvolt_ctrl comes from the testbench,
+* because only the testbench knows where the compiled controller lies.
+ACTRLIN [CLKI RSTI COMPI] [clk_d rst_d comp_d] carvolt_logic_in
+ACTRL [clk_d rst_d comp_d] [dac0_d dac1_d dac2_d dac3_d dac4_d dac5_d dac6_d dac7_d dac8_d dac9_d toprst_d hold_d track_d cal_d latch_en_d dout0_d dout1_d dout2_d dout3_d dout4_d dout5_d dout6_d dout7_d dout8_d dout9_d done_d calibrating_d] carvolt_ctrl
+ACTRLOUT [dac0_d dac1_d dac2_d dac3_d dac4_d dac5_d dac6_d dac7_d dac8_d dac9_d toprst_d hold_d track_d cal_d latch_en_d dout0_d dout1_d dout2_d dout3_d dout4_d dout5_d dout6_d dout7_d dout8_d dout9_d done_d calibrating_d] [DACL0 DACL1 DACL2 DACL3 DACL4 DACL5 DACL6 DACL7 DACL8 DACL9 TOPRSTL HOLDL TRACKL CALL LATCHENL DOUTL0 DOUTL1 DOUTL2 DOUTL3 DOUTL4 DOUTL5 DOUTL6 DOUTL7 DOUTL8 DOUTL9 DONEL CALIBRATINGL] carvolt_logic_out
+* One threshold, because a crossing through an unknown state would give Icarus two rising edges
+.model carvolt_logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model carvolt_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=0.3n t_fall=0.3n)
+
+* Control line buffers
+XBD9 DACL9 VSS VSS VDD VDD D9 sky130_fd_sc_hd__buf_2
+XBD8 DACL8 VSS VSS VDD VDD D8 sky130_fd_sc_hd__buf_2
+XBD7 DACL7 VSS VSS VDD VDD D7 sky130_fd_sc_hd__buf_2
+XBD6 DACL6 VSS VSS VDD VDD D6 sky130_fd_sc_hd__buf_2
+XBD5 DACL5 VSS VSS VDD VDD D5 sky130_fd_sc_hd__buf_2
+XBD4 DACL4 VSS VSS VDD VDD D4 sky130_fd_sc_hd__buf_2
+XBD3 DACL3 VSS VSS VDD VDD D3 sky130_fd_sc_hd__buf_2
+XBD2 DACL2 VSS VSS VDD VDD D2 sky130_fd_sc_hd__buf_2
+XBD1 DACL1 VSS VSS VDD VDD D1 sky130_fd_sc_hd__buf_2
+XBD0 DACL0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__buf_2
+XBTOP TOPRSTL VSS VSS VDD VDD TOPRST sky130_fd_sc_hd__buf_2
+XBHOLD HOLDL VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_2
+XBTRACK TRACKL VSS VSS VDD VDD TRACK sky130_fd_sc_hd__buf_2
+XBCAL CALL VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
+
+* Latch clock, low only while enabled and CLK is low
+XLCLK CLKI LATCHENL VSS VSS VDD VDD LCLK sky130_fd_sc_hd__or2b_1
+
+* Output buffers
+XBO9 DOUTL9 VSS VSS VDD VDD DOUT9 sky130_fd_sc_hd__buf_1
+XBO8 DOUTL8 VSS VSS VDD VDD DOUT8 sky130_fd_sc_hd__buf_1
+XBO7 DOUTL7 VSS VSS VDD VDD DOUT7 sky130_fd_sc_hd__buf_1
+XBO6 DOUTL6 VSS VSS VDD VDD DOUT6 sky130_fd_sc_hd__buf_1
+XBO5 DOUTL5 VSS VSS VDD VDD DOUT5 sky130_fd_sc_hd__buf_1
+XBO4 DOUTL4 VSS VSS VDD VDD DOUT4 sky130_fd_sc_hd__buf_1
+XBO3 DOUTL3 VSS VSS VDD VDD DOUT3 sky130_fd_sc_hd__buf_1
+XBO2 DOUTL2 VSS VSS VDD VDD DOUT2 sky130_fd_sc_hd__buf_1
+XBO1 DOUTL1 VSS VSS VDD VDD DOUT1 sky130_fd_sc_hd__buf_1
+XBO0 DOUTL0 VSS VSS VDD VDD DOUT0 sky130_fd_sc_hd__buf_1
+XBDONE DONEL VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_1
+XBCALIB CALIBRATINGL VSS VSS VDD VDD CALIBRATING sky130_fd_sc_hd__buf_1
+
+* Analog core
+XSW VIN BP TRACK CLKI VDD VSS hvswitch
+XHC BP HOLD CAL VSS holdcal
+XARR X BP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT carray
+XDRV X Y B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 TOPRST CLKI VREF VDD VSS dacdrv
+XPRE X Y OUTP OUTN VDD VSS preamp
+XLAT OUTP OUTN LCLK Q QB VDD VSS latch
+XBCOMP Q VSS VSS VDD VDD COMPI sky130_fd_sc_hd__buf_1
+
+.ends carvolt

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation, and again later from the plan and the specification alone. Each
+finding below gives its failing case, its severity, the fix or the reason for
+none, and the bench or test that covers it. Findings R1 to R9 come from the
+first review and S1 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 7.8 V the switch lifts BP in a few nanoseconds while X is held only
+       through the reset switch, so X overshoots to about 2.2 V, across 1.8 V
+       devices.
+     - serious
+     - A series resistor in the boost path limits the rise of BP to 0.2 V/ns,
+       and the reset switch stays under 0.6 kOhm.
+     - stress bench, ``lv_device_v`` held to 1.98 V at ff, -40 and 105 C
+       (row ``stress_low_voltage``), open at 2.25 V
+   * - R2
+     - The sampling current flows through the X reset switch, and a 1.6 kOhm
+       PMOS at ss and -40 C gives a second harmonic near -51 dBc.
+     - serious
+     - The reset switch is under 0.6 kOhm at ss and -40 C near VREF. It is now
+       a boosted thick-oxide NMOS (see S1).
+     - frontend bench, row ``sfdr``, at ss, open (52.5 dB at tt)
+   * - R3
+     - After a 7.8 V conversion the reset switch cannot return 12.8 pC before
+       R4, so a following 0.2 V sample reads about 7 LSB high. Ascending levels
+       never show it.
+     - serious
+     - TOPRST and the DAC reset start at R15, the switch sources well over
+       100 uA with X 1 V under VREF, and TOPRST is held during reset.
+     - convert bench, levels in the order 7.8, 0.2, 5.9, 2.1 and 4.0 V, rows
+       ``total_error`` and ``total_error_mismatch``
+   * - R4
+     - Extraction adds top-plate landing to bottom-plate coupling to the 150
+       sampling units only, 17.7 LSB at 7.8 V against a schematic DAC.
+     - serious
+     - The 150 units and the DAC units are one array of one unit cell
+       (``carray``), drawn together. X keeps under 0.5 fF to the HV gate and
+       to Cb.
+     - the drawn core and its analog configuration, not built yet
+   * - R5
+     - With HOLD released on the DAC reset edge, the floating BP is pushed to
+       about -1 V.
+     - minor
+     - The DAC reset starts at R15, while HOLD still grounds BP.
+     - stress bench, ``bp_min_v``, and the controller testbench
+   * - R6
+     - A turn-off diode in the sampling device's well is an NPN whose
+       collector is the pin.
+     - minor
+     - The diode sits in its own p-well over a deep n-well tied to BP.
+     - stress bench, ``pin_ua`` and ``bp_f5_v``
+   * - R7
+     - The calibration text gave the offset two signs.
+     - minor
+     - One definition, DOUT = raw - round((S - 256)/4).
+     - controller testbench, offsets of +3 and -3 LSB
+   * - R8
+     - DONE was set and cleared on the same edge.
+     - minor
+     - DONE rises at R15 and falls at R0.
+     - convert bench counts five DONE pulses, controller testbench
+   * - R9
+     - The controller runs in d_cosim and draws no supply current, so the
+       supply-current row cannot see it.
+     - minor
+     - The flow prints the controller's current, and the project holds the
+       sum to 300 uA.
+     - the flow, not built yet
+   * - S1
+     - At 1.62 V, X rises above VDD in the MSB trial, so the off gate and
+       n-well of a PMOS reset switch sit below its source. In a
+       single-device operating point, a 20 um pfet_01v8_lvt (400 Ohm at ss
+       and -40 C) leaks 9.2 uA at ff and 105 C with X at 1.70 V, against
+       18 nA for the whole leakage budget.
+     - serious
+     - The X and Y reset switches are boosted nfet_g5v0d10v5 devices with
+       their body on ground. Their gate line swings to about 2 VDD from a
+       doubler clocked by CLK, because TOPRST stands still during reset. The
+       same NMOS leaks under 0.1 nA at ff and 105 C.
+     - convert run at ff, 1.62 V and 105 C (``make sim CORNER=ff VDD=1.62
+       TEMP=105``), five levels within 0.5 LSB on the schematic

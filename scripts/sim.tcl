@@ -1,0 +1,96 @@
+# Whole-converter simulation at one corner
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts codes.tcl]
+
+namespace eval sim {
+    variable corners {tt ss ff sf fs}
+    variable vref 1.2
+}
+
+# Check the requested corner, supply and temperature
+proc sim::check {corner supply temperature} {
+    variable corners
+    if {[lsearch -exact $corners $corner] < 0} {
+        error "unknown corner '$corner', use one of: $corners"
+    }
+    if {![string is double -strict $supply] || $supply < 1.62 || $supply > 1.98} {
+        error "supply '$supply' V lies outside 1.62 to 1.98 V"
+    }
+    if {![string is double -strict $temperature] || $temperature < -40 || $temperature > 105} {
+        error "temperature '$temperature' C lies outside -40 to 105 C"
+    }
+}
+
+# Write the deck with the kit's models for the corner in front of the bench
+proc sim::deck {root folder corner supply temperature} {
+    variable vref
+    global env
+    set channel [open [file join $root benches convert.sp] r]
+    set bench [read $channel]
+    close $channel
+    set bench [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $bench]
+    set lines [split $bench "\n"]
+
+    set header [list \
+        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
+        ".temp $temperature" \
+        ".param vdd=$supply" \
+        ".param vref=$vref" \
+        ".option seed=1"]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] "\n"]
+    close $channel
+
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+}
+
+# Run ngspice and report the codes
+proc sim::run {root corner supply temperature} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    sim::check $corner $supply $temperature
+    set vvp [file join $root build rtl carvolt_ctrl_cosim.vvp]
+    if {![file exists $vvp]} {
+        error "the controller is not built ($vvp), run make rtl"
+    }
+    set folder [file join $root build sim "${corner}_${supply}V_${temperature}C"]
+    file delete -force $folder
+    file mkdir $folder
+    sim::deck $root $folder $corner $supply $temperature
+
+    puts "sim: convert bench at $corner, $supply V, $temperature C in $folder"
+    set start [clock seconds]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
+    puts "sim: ngspice took [expr {[clock seconds] - $start}] s"
+    if {$status} {
+        error "ngspice failed, see [file join $folder run.log]"
+    }
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|Fatal).*$} $log line]} {
+        error "ngspice reported '$line', see [file join $folder run.log]"
+    }
+    if {[regexp -line {^idd_ua\s*=\s*(\S+)} $log -> current]} {
+        puts [format "supply current %.1f uA" $current]
+    } else {
+        error "ngspice printed no supply current, see [file join $folder run.log]"
+    }
+    codes::report [file join $folder convert.txt]
+}
+
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh scripts/sim.tcl CORNER VDD TEMP"
+        exit 2
+    }
+    if {[catch {sim::run $root {*}$argv} message]} {
+        puts stderr "sim: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,160 @@
+# Tests of the measurement scripts
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts codes.tcl]
+source [file join $root scripts sfdr.tcl]
+
+set work [file join $root build tests scripts]
+file mkdir $work
+set passed 0
+set failed 0
+
+# Record one check
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "ok    $name"
+    } else {
+        incr failed
+        puts "FAIL  $name"
+    }
+}
+
+# Record a check that must raise an error
+proc check_fails {name script} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        incr passed
+        puts "ok    $name (fails: $message)"
+    } else {
+        incr failed
+        puts "FAIL  $name (no error)"
+    }
+}
+
+# Write a converter waveform with one DONE pulse for each code
+proc write_convert {path levels codes {high 1.8} {calibrating_late 0}} {
+    set channel [open $path w]
+    puts $channel "time done calibrating dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vin_src"
+    set code 0
+    set calibrating $high
+    set level [lindex $levels 0]
+    set start 1e-6
+    set count [llength $codes]
+    for {set index 0} {$index < $count} {incr index} {
+        set edge [expr {$start + ($index + 1) * 1e-6}]
+        set level [lindex $levels $index]
+        foreach {time done} [list [expr {$edge - 0.9e-6}] 0 [expr {$edge - 1e-10}] 0 $edge $high \
+                [expr {$edge + 62.4e-9}] $high [expr {$edge + 62.5e-9}] 0] {
+            if {$time >= $edge} {
+                set code [lindex $codes $index]
+                if {!$calibrating_late} {
+                    set calibrating 0
+                }
+            }
+            set row [list $time $done $calibrating]
+            for {set bit 9} {$bit >= 0} {incr bit -1} {
+                lappend row [expr {(($code >> $bit) & 1) * $high}]
+            }
+            lappend row $level
+            puts $channel $row
+        }
+    }
+    close $channel
+}
+
+# Write a front-end waveform with one HOLD edge for each sample
+proc write_frontend {path values} {
+    set channel [open $path w]
+    puts $channel "time hold x y"
+    set index 0
+    foreach value $values {
+        set edge [expr {($index + 1) * 1e-6}]
+        puts $channel "[expr {$edge - 1e-9}] 0 1.2 1.2"
+        puts $channel "$edge 1.8 [expr {1.2 - $value}] 1.2"
+        puts $channel "[expr {$edge + 600e-9}] 1.8 [expr {1.2 - $value}] 1.2"
+        puts $channel "[expr {$edge + 601e-9}] 0 1.2 1.2"
+        incr index
+    }
+    close $channel
+}
+
+# Make 128 samples of a sine in bin 63 with spurs given as bin and level in dBc
+proc sine {spurs} {
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    for {set n 0} {$n < 128} {incr n} {
+        set value [expr {0.5 * sin(2.0 * $pi * 63 * $n / 128.0 + 0.3)}]
+        foreach {bin level} $spurs {
+            set value [expr {$value + 0.5 * pow(10.0, $level / 20.0) * sin(2.0 * $pi * $bin * $n / 128.0 + 1.1)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+puts "codes: known answers"
+set levels {7.8 0.2 5.9 2.1 4.0}
+set path [file join $work exact.txt]
+write_convert $path $levels {975 25 738 262 500}
+lassign [codes::errors [codes::conversions $path]] errors worst
+check "five codes read" {[llength $errors] == 5}
+check "half-LSB levels give 0.5 LSB" {abs($worst - 0.5) < 1e-9}
+write_convert $path $levels {977 25 738 262 500}
+lassign [codes::errors [codes::conversions $path]] errors worst
+check "two codes high at 7.8 V give +2 LSB" {abs([lindex $errors 0] - 2.0) < 1e-9 && abs($worst - 2.0) < 1e-9}
+write_convert $path $levels {975 23 738 262 500}
+lassign [codes::errors [codes::conversions $path]] errors worst
+check "two codes low at 0.2 V give -2 LSB" {abs([lindex $errors 1] + 2.0) < 1e-9 && abs($worst - 2.0) < 1e-9}
+
+puts "codes: worst of unequal errors, both orders"
+write_convert $path $levels {976 25 738 260 500}
+lassign [codes::errors [codes::conversions $path]] errors worst
+check "worst is the later -2.5 LSB" {abs($worst - 2.5) < 1e-9}
+write_convert $path $levels {972 25 738 263 500}
+lassign [codes::errors [codes::conversions $path]] errors worst
+check "worst is the earlier -3 LSB" {abs($worst - 3.0) < 1e-9}
+
+puts "codes: bad input"
+check_fails "missing file" {codes::conversions [file join $work absent.txt]}
+set channel [open [file join $work garbled.txt] w]
+puts $channel "time done calibrating dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vin_src"
+puts $channel "0 0 1.8 0 0 0 0 0 0 0 0 0 0 7.8"
+puts $channel "1e-9 0 1.8 0 0 0 zero 0 0 0 0 0 0 7.8"
+close $channel
+check_fails "garbled value" {codes::conversions [file join $work garbled.txt]}
+write_convert $path $levels {975 25 738 262}
+check_fails "four DONE pulses" {codes::report $path}
+write_convert $path $levels {975 25 738 262 500} 1.8 1
+check_fails "DONE while calibrating" {codes::conversions $path}
+write_convert $path $levels {975 25 738 262 500} 0.3
+check_fails "no logic level" {codes::conversions $path}
+
+puts "sfdr: known answers"
+set path [file join $work frontend.txt]
+write_frontend $path [sine {2 -60.0}]
+lassign [sfdr::sfdr [sfdr::held $path]] decibels bin
+check "carrier found in bin 63" {$bin == 63}
+check "one spur at -60 dBc gives 60 dB ([format %.3f $decibels])" {abs($decibels - 60.0) < 0.01}
+write_frontend $path [sine {3 -65.0 5 -70.0}]
+lassign [sfdr::sfdr [sfdr::held $path]] decibels bin
+check "larger spur first gives 65 dB ([format %.3f $decibels])" {abs($decibels - 65.0) < 0.01}
+write_frontend $path [sine {3 -70.0 5 -65.0}]
+lassign [sfdr::sfdr [sfdr::held $path]] decibels bin
+check "larger spur second gives 65 dB ([format %.3f $decibels])" {abs($decibels - 65.0) < 0.01}
+
+puts "sfdr: bad input"
+check_fails "missing file" {sfdr::held [file join $work absent.txt]}
+write_frontend $path [lrange [sine {2 -60.0}] 0 126]
+check_fails "127 samples" {sfdr::held $path}
+set channel [open [file join $work garbled.txt] w]
+puts $channel "time hold x y"
+puts $channel "0 0 1.2 1.2"
+puts $channel "1e-9 0 1.2"
+puts $channel "2e-9 0 1.2 1.2"
+close $channel
+check_fails "short line" {sfdr::held [file join $work garbled.txt]}
+
+puts "scripts: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
