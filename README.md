@@ -20,7 +20,7 @@ All figures below come from the schematic (first-cut transistor circuits with ju
 | Total error at typical | within 1.5 LSB | 0.5 LSB | tt | met |
 | Total error, mismatch | within 3 LSB | 0.5 to 1.0 LSB in seven samples, sample 5 stops | 8 samples at tt | open |
 | Supply current at 1 MS/s | 300 uA | 54.6 uA (the controller in d_cosim draws none) | tt | met |
-| Front-end SFDR | at least 62 dB | 52.6 dB at tt (second harmonic near -52.5 dBc), 56.1 dB at ss | tt, ss, ff | open, see below |
+| Front-end SFDR | at least 62 dB | 52.6 dB at tt (second harmonic near -52.5 dBc), 56.1 dB at ss, 48.9 dB at ff | tt, ss, ff | open |
 | g5v0d10v5 gate stress | 5.5 V | 4.36 V | ff, -40 and 105 C | met |
 | g5v0d10v5 drain stress | 10.5 V | 8.67 V | ff, -40 and 105 C | met |
 | 1.8 V device stress (project row) | 1.98 V | 2.25 V | ff, -40 and 105 C | open |
@@ -30,11 +30,11 @@ All figures below come from the schematic (first-cut transistor circuits with ju
 | SNDR, model | at least 55 dB | no model yet | | open |
 | Model agreement | 1 LSB | no model yet | | open |
 
-The SFDR figures come from the frontend bench in a `.ci/run` on a clean clone. Its ff run had not finished after 25 minutes when this was written, so no ff figure is given.
+The SFDR figures come from the frontend bench in a `.ci/run` on a clean clone.
 
 `make sim CORNER=ff VDD=1.62 TEMP=105` reads all five levels within 0.5 LSB at 47.2 uA, with the reset switches boosted (see the design review, finding S1).
 
-The convert bench takes 4.5 minutes of one core at tt. The frontend bench takes about 22 minutes of one core at tt and more than 25 minutes at ff, so the whole `.ci/run` takes more than 30 minutes on 8 cores (it had run 33 minutes, with the ff frontend bench still going, when this was written).
+The convert bench takes 4.5 minutes of one core at tt. The frontend bench takes about 22 minutes of one core at tt and more than 25 minutes at ff, so the whole `.ci/run` took 34 minutes on 8 cores, more than the 30 minutes it aims at.
 
 ## Blocks
 
