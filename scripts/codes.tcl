@@ -78,16 +78,5 @@ proc codes::report {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) convert.txt]
-    } else {
-        puts stderr "codes: give the waveform file, or run under signoff"
-        exit 2
-    }
-    if {[catch {codes::report $path} message]} {
-        puts stderr "codes: $message"
-        exit 1
-    }
+    waveform::main codes convert.txt codes::report $argv
 }

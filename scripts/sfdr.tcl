@@ -83,16 +83,5 @@ proc sfdr::report {path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) frontend.txt]
-    } else {
-        puts stderr "sfdr: give the waveform file, or run under signoff"
-        exit 2
-    }
-    if {[catch {sfdr::report $path} message]} {
-        puts stderr "sfdr: $message"
-        exit 1
-    }
+    waveform::main sfdr frontend.txt sfdr::report $argv
 }

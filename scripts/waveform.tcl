@@ -104,3 +104,20 @@ proc waveform::maximum {rows column} {
     }
     return $largest
 }
+
+# Run a report on the file named on the command line, or on the one signoff's run wrote
+proc waveform::main {tool file report arguments} {
+    global env
+    if {[llength $arguments] > 0} {
+        set path [lindex $arguments 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $file]
+    } else {
+        puts stderr "$tool: give the waveform file, or run under signoff"
+        exit 2
+    }
+    if {[catch {$report $path} message]} {
+        puts stderr "$tool: $message"
+        exit 1
+    }
+}

@@ -1,10 +1,10 @@
 # Design notes
 
-Each note below records a design failure met while the first-cut circuits were built, with its cause and its fix. Figures come from schematic simulations in ngspice with the kit's models.
+Each note below records a design failure met while the first-cut circuits were built, with its cause and its fix. Every figure comes from the schematic in ngspice with the kit's models. Figures from the convert, stress and frontend benches come from `signoff sim` or `signoff run` on signoff/carvolt.toml. The others come from short block testbenches that are not kept in the project, named where they appear.
 
 ## Reset switch gate boosted only on TOPRST edges
 
-The first reset-gate booster lifted its pump capacitor with TOPRST itself. TOPRST stands high through the whole reset, so the pump never saw an edge before the first calibration sample, and the gate line sat near VDD instead of 2 VDD (1.97 V at tt, 1.57 V at ss in a scratch run of dacdrv and carray). The cause is that no static circuit can hold a node above VDD without a clock. The fix is a cross-coupled doubler clocked by CLK that keeps a small reservoir (BOOST) near 2 VDD from power-up, and a level shifter that switches the gate line between ground and BOOST with TOPRST. BOOST reaches 3.2 V at ss within 0.5 us of power-up, 3.55 V at tt and 3.9 V at ff. dacdrv gained a CLK port for it.
+The first reset-gate booster lifted its pump capacitor with TOPRST itself. TOPRST stands high through the whole reset, so the pump never saw an edge before the first calibration sample, and the gate line sat near VDD instead of 2 VDD (1.97 V at tt, 1.57 V at ss in a transient testbench of dacdrv and carray). The cause is that no static circuit can hold a node above VDD without a clock. The fix is a cross-coupled doubler clocked by CLK that keeps a small reservoir (BOOST) near 2 VDD from power-up, and a level shifter that switches the gate line between ground and BOOST with TOPRST. BOOST reaches 3.2 V at ss within 0.5 us of power-up, 3.55 V at tt and 3.9 V at ff. dacdrv gained a CLK port for it.
 
 ## Switch boost not ready for the first sample
 
@@ -20,7 +20,7 @@ A delay capacitor was first wired with its gate on VSS, so it added only junctio
 
 NAND and NOR stacks in the phase logic left their inner nodes floating to -0.31 V and +2.3 V. The phase logic is now made of inverters alone.
 
-With a 2.95 pF boost capacitor the gate kept only about 0.2 V of overdrive at ss and 8.19 V. The capacitor is now 4.7 pF and the sampling device 40 um wide.
+With a 2.95 pF boost capacitor the gate kept only about 0.2 V of overdrive at ss and 8.19 V (transient testbench of the switch alone). The capacitor is now 4.7 pF and the sampling device 40 um wide.
 
 The floating plates sagged at turn-on, the bottom plate to -0.5 V at ss. The gate and the bottom plate are now released only when the start phase rises.
 
@@ -42,11 +42,11 @@ With a pfet_01v8_lvt reset switch sized for 0.6 kOhm at ss and -40 C, X reaches 
 
 ## Comparator
 
-A NAND SR latch hung directly on the StrongARM outputs loaded them differently depending on its stored state, so every 1 mV decision repeated the previous one. Equal inverters now buffer both nodes before a NOR SR latch.
+A NAND SR latch hung directly on the StrongARM outputs loaded them differently depending on its stored state, so every 1 mV decision repeated the previous one (transient testbench of preamp and latch at tt). Equal inverters now buffer both nodes before a NOR SR latch.
 
-The StrongARM's integration and regeneration nodes were kicked to 2.16 to 2.21 V at ff and 1.98 V when evaluation started. A 9.2 fF MIM capacitor on each of the four nodes and a weaker clock-inverter PMOS leave 0.05 to 0.07 V of overshoot for tens of picoseconds.
+The StrongARM's integration and regeneration nodes were kicked to 2.16 to 2.21 V at ff and 1.98 V when evaluation started (transient testbench of the latch). A 9.2 fF MIM capacitor on each of the four nodes and a weaker clock-inverter PMOS leave 0.05 to 0.07 V of overshoot for tens of picoseconds.
 
-With 85 um loads the preamp gain fell to 7.6 at ff, 1.62 V and 105 C. 90 um loads give 8.0.
+With 85 um loads the preamp gain fell to 7.6 at ff, 1.62 V and 105 C (AC testbench of the preamp). 90 um loads give 8.0.
 
 A .noise run at the latch's evaluating operating point finds its input pair in triode with a gain of 0.03, which refers about 4 mV to X. The latch noise is instead estimated from the reset state, as the noise bench describes.
 
@@ -55,3 +55,11 @@ A .noise run at the latch's evaluating operating point finds its input pair in t
 Icarus refused a constant part-select inside always_comb, so the saturation became a continuous assignment. It also stopped on an assertion for a part-select of a struct member inside an array element in the testbench, which now copies the element first.
 
 Every d_cosim output reads 0 before the first Verilog event, and an rst_n that is high at time zero leaves every output unknown. The testbenches hold RST_N low from time zero.
+
+## Convert bench stops at ff and in one mismatch sample
+
+At ff the convert bench stops at the start of its transient with "Too many iterations without convergence", and mismatch sample 5 stops with "Timestep too small" 1 ns after R15 of the sixth conversion, where many controller outputs switch together (signoff run on signoff/carvolt.toml). The cause is not found yet. Gear integration with a 1 TOhm shunt on every node let the ff run start in a 50 ns test, but the nominal tt run then stopped at the same instant as sample 5, so it was not kept. Both rows are open in the pending list.
+
+## Front-end SFDR under 62 dB
+
+The frontend bench reads 52.6 dB at tt, 56.1 dB at ss and 48.9 dB at ff, with the second harmonic near -52.5 dBc at tt (signoff run on signoff/carvolt.toml). In this bench X swings by up to 1 V below VREF and stays there, while in a conversion the search brings X back to VREF. The preamp's input capacitance changes over that swing, which is the suspected cause. It has not been confirmed, and no fix is made yet.
