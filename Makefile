@@ -3,6 +3,7 @@
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
+CLOCK ?= power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test layout model flow clean
@@ -13,7 +14,7 @@ include rtl/rtl.mk
 
 # Whole converter at one corner
 sim: rtl
-	tclsh scripts/sim.tcl $(CORNER) $(VDD) $(TEMP)
+	tclsh scripts/sim.tcl $(CORNER) $(VDD) $(TEMP) $(CLOCK)
 
 # Sign-off, pending list and the project's own tests
 test: rtl

@@ -2,6 +2,7 @@ Carvolt whole converter, reset, calibration and five DC levels
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/hvswitch.sp
+.include $ROOT/circuits/hvswitch_wells.sp
 .include $ROOT/circuits/holdcal.sp
 .include $ROOT/circuits/carray.sp
 .include $ROOT/circuits/dacdrv.sp
@@ -17,14 +18,18 @@ Carvolt whole converter, reset, calibration and five DC levels
 .param tclk=62.5n
 .param tr0=760n
 
-* Supplies and reference
-VDD vdd 0 {vdd}
-VREFS vref_src 0 {vref}
+* The clock runs from power-up. make sim CLOCK=release moves its start to 759.5n, so that the
+* first rising edge is R0 of the first calibration conversion.
+.param clock_start=9.5n
+
+* Supplies and reference, ramped from zero with RST_N low, as the product powers up
+VDD vdd 0 pwl(0 0 100n {vdd})
+VREFS vref_src 0 pwl(0 0 100n {vref})
 RREF vref_src vref_mid 10
 LREF vref_mid vref 2n
 
 * Clock and reset
-VCLK clk_src 0 pulse(0 {vdd} 9.5n 1n 1n {tclk/2-1n} {tclk})
+VCLK clk_src 0 pulse(0 {vdd} {clock_start} 1n 1n {tclk/2-1n} {tclk})
 RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 728.25n 0 729.25n {vdd})
 RRST rst_src rst_n 50
@@ -59,6 +64,7 @@ CLC calibrating 0 10f
 set wr_singlescale
 set wr_vecnames
 save vin_src done calibrating dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 i(VDD)
++ xdut.toprst xdut.compi xdut.d9 xdut.d8 xdut.d7 xdut.d6 xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.xdrv.resetg
 tran 1n 9800n
 
 * Supply current over the five conversions
@@ -66,7 +72,20 @@ meas tran idd_avg avg i(VDD) from=4760n to=9760n
 let idd_ua = -idd_avg*1e6
 print idd_ua
 
-* Codes, read by the post script
+* Codes, raw codes and the reset gate, read by the post script
+let toprst = v(xdut.toprst)
+let comp = v(xdut.compi)
+let d9 = v(xdut.d9)
+let d8 = v(xdut.d8)
+let d7 = v(xdut.d7)
+let d6 = v(xdut.d6)
+let d5 = v(xdut.d5)
+let d4 = v(xdut.d4)
+let d3 = v(xdut.d3)
+let d2 = v(xdut.d2)
+let d1 = v(xdut.d1)
+let resetg = v(xdut.xdrv.resetg)
 wrdata convert.txt done calibrating dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vin_src
++ toprst comp d9 d8 d7 d6 d5 d4 d3 d2 d1 resetg
 .endc
 .end

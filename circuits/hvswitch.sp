@@ -3,12 +3,8 @@
 .subckt hvswitch VIN BP TRACK CLK VDD VSS
 
 * Sampling device
-* The well junctions carry their whole zero-bias capacitance on the perimeter term, with a token area.
-* With a real area, ngspice gives these diode models a series resistance far below a milliohm and the transient stalls.
-* The perimeter term in turn stalls above about 0.27 V of forward bias, so BP must not be left floating above VIN.
+* Its isolated p-well on BP sits in a deep n-well on VIN. The well junctions are in hvswitch_wells.
 XMS VIN gate BP BP sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.3 ps=52.3 $ about 140 ohm at 8.19 V, ss, 1.62 V, -40 C
-XWELLS BP VIN sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=203 $ 10 um x 15 um isolated p-well
-XDEEPS VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=77 $ 12 um x 17 um deep n-well
 
 * Boost capacitor
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=34 l=34 m=2 mult=2 $ 4.7 pF, about 40 times the gate node
@@ -23,19 +19,20 @@ XMBOTTOM bottom off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 
 
 * Top plate to gate
 XMLIFT feed lift top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only carries the gate current that the resistor allows
-XNWELL VSS top sky130_fd_pr__model__parasitic__diode_pd2nw area=0.01 perim=35 $ 8 um x 6 um n-well on the top plate
 XMCLAMP top top lift top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the lift node under the top plate while the plates fall
 XRGATE feed gate VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ about 150 kohm, BP rises under 0.2 V/ns at ff
 CWGATE gate VSS 20f $ wire estimate, gate net to the sampling device
 
 * Devices in the BP well
-* The turn-off diode, the bottom-plate switch and the lift follower share a p-well on BP over a deep n-well on BP,
+* The turn-off device, the bottom-plate switch and the lift follower share a p-well on BP over a deep n-well on BP,
 * because the gate rides on them and an n+ diffusion in the sampling well would collect from the pin.
 XMBP bottom gate BP BP sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries only the island's parasitic charge
 XMFOLLOW lift gate BP BP sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the lift node on BP once BP passes VDD
-* The turn-off diode gets rs_int=0, as in the kit's own ESD wrappers, and no perimeter, whose term stalls near 0.1 V forward.
-XDOFF BP gate sky130_fd_pr__diode_pw2nd_05v5 area=16 perim=0 rs_int=0 $ drags 1.4 pF off BP with the gate
-XDEEPB VSS BP sky130_fd_pr__model__parasitic__diode_ps2dn area=0.01 perim=55 $ 10 um x 12 um deep n-well
+
+* Turn-off device
+* A diode-connected NMOS, drain and gate on BP, source on the gate net. Its channel and its source junction
+* both drag BP down with the gate, and Magic extracts it at its drawn size, which a well diode is not.
+XMOFF BP BP gate BP sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as strong as the lower pull-down, so the gate stack and not this device sets the turn-off rate
 
 * Gate pull-down stack
 XMGATEHIGH gate VDD gate_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.2 ps=16.2 $ splits VIN + VDD with the lower device
@@ -63,7 +60,6 @@ XMPUMPB pump_b pump_a VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2
 XMOUTA pump pump_b pump_a pump sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes pump_a to the reservoir when it is high
 XMOUTB pump pump_a pump_b pump sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes pump_b to the reservoir when it is high
 XCPUMP pump VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1 mult=1 $ 0.46 pF reservoir, ten times the boost line and gates
-XNWELLP VSS pump sky130_fd_pr__model__parasitic__diode_pd2nw area=0.01 perim=40 $ 10 um x 10 um n-well on the reservoir
 
 * Boost line
 * A level shifter puts PUMP on the boost line while charge is high.

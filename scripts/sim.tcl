@@ -5,12 +5,17 @@ source [file join $root scripts codes.tcl]
 
 namespace eval sim {
     variable corners {tt ss ff sf fs}
+    variable clocks {power release}
     variable vref 1.2
 }
 
-# Check the requested corner, supply and temperature
-proc sim::check {corner supply temperature} {
+# Check the requested corner, supply, temperature and clock start
+proc sim::check {corner supply temperature {clock power}} {
     variable corners
+    variable clocks
+    if {[lsearch -exact $clocks $clock] < 0} {
+        error "unknown clock start '$clock', use one of: $clocks"
+    }
     if {[lsearch -exact $corners $corner] < 0} {
         error "unknown corner '$corner', use one of: $corners"
     }
@@ -23,13 +28,18 @@ proc sim::check {corner supply temperature} {
 }
 
 # Write the deck with the kit's models for the corner in front of the bench
-proc sim::deck {root folder corner supply temperature} {
+proc sim::deck {root folder corner supply temperature clock} {
     variable vref
     global env
     set channel [open [file join $root benches convert.sp] r]
     set bench [read $channel]
     close $channel
     set bench [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $bench]
+    if {$clock eq "release"} {
+        if {![regsub -line {^\.param clock_start=.*$} $bench {.param clock_start=759.5n} bench]} {
+            error "the convert bench has no clock_start parameter"
+        }
+    }
     set lines [split $bench "\n"]
 
     set header [list \
@@ -48,22 +58,22 @@ proc sim::deck {root folder corner supply temperature} {
 }
 
 # Run ngspice and report the codes
-proc sim::run {root corner supply temperature} {
+proc sim::run {root corner supply temperature {clock power}} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    sim::check $corner $supply $temperature
+    sim::check $corner $supply $temperature $clock
     set vvp [file join $root build rtl carvolt_ctrl_cosim.vvp]
     if {![file exists $vvp]} {
         error "the controller is not built ($vvp), run make rtl"
     }
-    set folder [file join $root build sim "${corner}_${supply}V_${temperature}C"]
+    set folder [file join $root build sim "${corner}_${supply}V_${temperature}C_clock_$clock"]
     file delete -force $folder
     file mkdir $folder
-    sim::deck $root $folder $corner $supply $temperature
+    sim::deck $root $folder $corner $supply $temperature $clock
 
-    puts "sim: convert bench at $corner, $supply V, $temperature C in $folder"
+    puts "sim: convert bench at $corner, $supply V, $temperature C, clock from $clock, in $folder"
     set start [clock seconds]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
     puts "sim: ngspice took [expr {[clock seconds] - $start}] s"
@@ -85,8 +95,8 @@ proc sim::run {root corner supply temperature} {
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh scripts/sim.tcl CORNER VDD TEMP"
+    if {[llength $argv] < 3 || [llength $argv] > 4} {
+        puts stderr "usage: tclsh scripts/sim.tcl CORNER VDD TEMP \[power|release\]"
         exit 2
     }
     if {[catch {sim::run $root {*}$argv} message]} {

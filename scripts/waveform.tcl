@@ -74,15 +74,15 @@ proc waveform::at {rows column time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# List the times at which a column rises through a threshold
-proc waveform::rising {rows column threshold} {
+# List the times at which a column crosses a threshold in one direction
+proc waveform::crossings {rows column threshold direction} {
     set edges {}
     set previous {}
     foreach row $rows {
         set value [lindex $row $column]
         if {$previous ne {}} {
             set last [lindex $previous $column]
-            if {$last < $threshold && $value >= $threshold} {
+            if {$direction * ($last - $threshold) < 0 && $direction * ($value - $threshold) >= 0} {
                 set t0 [lindex $previous 0]
                 set t1 [lindex $row 0]
                 lappend edges [expr {$t0 + ($t1 - $t0) * ($threshold - $last) / ($value - $last)}]
@@ -91,6 +91,16 @@ proc waveform::rising {rows column threshold} {
         set previous $row
     }
     return $edges
+}
+
+# List the times at which a column rises through a threshold
+proc waveform::rising {rows column threshold} {
+    return [waveform::crossings $rows $column $threshold 1]
+}
+
+# List the times at which a column falls through a threshold
+proc waveform::falling {rows column threshold} {
+    return [waveform::crossings $rows $column $threshold -1]
 }
 
 # Return the largest value of a column

@@ -64,6 +64,65 @@ proc write_convert {path levels codes {high 1.8} {calibrating_late 0}} {
     close $channel
 }
 
+# Write a whole run: four calibrations and the normal conversions, with raw codes on the DAC lines
+# Each conversion lasts 1 us from R0. TOPRST falls at R4 and rises at R15, the DAC lines hold the
+# raw code's upper bits from R5 to R15, and DONE and DOUT follow R15 of each normal conversion.
+proc write_run {path levels raws codes args} {
+    array set option {high 1.8 gate 3.3 powerup 1 drop {} calibrations 4}
+    array set option $args
+    set high $option(high)
+    set start 1e-6
+    set count [llength $raws]
+    set times [list 0.0 20e-9]
+    for {set index 0} {$index < $count} {incr index} {
+        set r0 [expr {$start + $index * 1e-6}]
+        foreach offset {0 250e-9 312.5e-9 900e-9 937.5e-9} {
+            lappend times [expr {$r0 + $offset - 1e-12}] [expr {$r0 + $offset + 1e-12}]
+        }
+    }
+    lappend times [expr {$start + $count * 1e-6 + 100e-9}]
+    set columns {time done calibrating dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vin_src
+        toprst comp d9 d8 d7 d6 d5 d4 d3 d2 d1 resetg}
+    set kept {}
+    foreach column $columns {
+        if {[lsearch -exact $option(drop) $column] < 0} {
+            lappend kept $column
+        }
+    }
+    set channel [open $path w]
+    puts $channel $kept
+    foreach time $times {
+        set conversion [expr {int(floor(($time - $start) / 1e-6))}]
+        set phase [expr {$time - $start - $conversion * 1e-6}]
+        set raw [lindex $raws $conversion]
+        set value(time) $time
+        set value(toprst) [expr {$time < $start ? ($option(powerup) && $time < 10e-9 ? 0 : $high) :
+            (($phase < 250e-9 || $phase >= 937.5e-9) ? $high : 0)}]
+        set value(calibrating) [expr {$time < $start + ($option(calibrations) - 1) * 1e-6 + 937.5e-9 ? $high : 0}]
+        set trial [expr {$conversion >= 0 && $conversion < $count && $phase >= 312.5e-9 && $phase < 937.5e-9}]
+        foreach bit {9 8 7 6 5 4 3 2 1} {
+            set value(d$bit) [expr {$trial && (($raw >> $bit) & 1) ? $high : 0}]
+        }
+        set value(comp) [expr {$trial && $phase >= 900e-9 && !($raw & 1) ? $high : 0}]
+        set normal [expr {$conversion - $option(calibrations)}]
+        set value(done) [expr {$normal >= 0 && $conversion < $count && $phase >= 937.5e-9 ? $high : 0}]
+        set shown [expr {$phase >= 937.5e-9 ? $normal : $normal - 1}]
+        set code [expr {$shown >= 0 && $shown < [llength $codes] ? [lindex $codes $shown] : 0}]
+        foreach bit {9 8 7 6 5 4 3 2 1 0} {
+            set value(dout$bit) [expr {($code >> $bit) & 1 ? $high : 0}]
+        }
+        set level [expr {$normal >= 0 && $normal < [llength $levels] ? [lindex $levels $normal] : 0.0}]
+        set value(vin_src) $level
+        set value(resetg) $option(gate)
+        set row {}
+        foreach column $kept {
+            lappend row $value($column)
+        }
+        puts $channel $row
+    }
+    close $channel
+}
+
 # Write a front-end waveform with one HOLD edge for each sample
 proc write_frontend {path values} {
     set channel [open $path w]
@@ -130,6 +189,56 @@ write_convert $path $levels {975 25 738 262 500} 1.8 1
 check_fails "DONE while calibrating" {codes::conversions $path}
 write_convert $path $levels {975 25 738 262 500} 0.3
 check_fails "no logic level" {codes::conversions $path}
+
+puts "codes: calibration, known answers"
+set path [file join $work run.txt]
+set calibration {65 66 63 64}
+write_run $path $levels [concat $calibration {976 26 739 263 501}] {975 25 738 262 500}
+lassign [codes::calibration [codes::raw $path]] shifts offset
+check "code shifts +1 +2 -1 0 read at R15 ($shifts)" {$shifts eq {1 2 -1 0}}
+check "sum 258 gives an offset of +1 ($offset)" {$offset == 1}
+check "first sampling instant reads the reset gate" {abs([codes::first_sample_gate $path] - 3.3) < 1e-6}
+check "report accepts a consistent run" {![catch {codes::report $path}]}
+write_run $path $levels {60 61 62 60 972 22 735 259 497} {975 25 738 262 500}
+lassign [codes::calibration [codes::raw $path]] shifts offset
+check "sum 243 gives an offset of -3 ($offset)" {$offset == -3}
+write_run $path $levels {64 64 63 63 975 25 738 262 500} {975 25 738 262 500}
+lassign [codes::calibration [codes::raw $path]] shifts offset
+check "sum 254 rounds -0.5 up to 0 ($offset)" {$offset == 0}
+write_run $path $levels {64 65 64 65 975 25 738 262 500} {974 24 737 261 499}
+lassign [codes::calibration [codes::raw $path]] shifts offset
+check "sum 258 rounds +0.5 up to +1 ($offset)" {$offset == 1}
+check "saturation at 0" {[codes::corrected 5 10] == 0}
+check "saturation at 1023" {[codes::corrected 1020 -6] == 1023}
+
+puts "codes: calibration, worst shift in both orders"
+proc worst_shift {path} {
+    set channel [open |[list tclsh [file join $::root scripts codes.tcl] $path] r]
+    set text [read $channel]
+    catch {close $channel}
+    if {![regexp -line {^cal_shift_lsb = (\S+)$} $text -> value]} {
+        return none
+    }
+    return $value
+}
+write_run $path $levels {69 62 64 65 976 26 739 263 501} {975 25 738 262 500}
+set shift [worst_shift $path]
+check "worst is the earlier +5 LSB ($shift)" {$shift eq "5"}
+write_run $path $levels {65 64 62 57 976 26 739 263 501} {978 28 741 265 503}
+set shift [worst_shift $path]
+check "worst is the later -7 LSB ($shift)" {$shift eq "7"}
+
+puts "codes: calibration, bad input"
+write_run $path $levels [concat $calibration {976 26 739 263 501}] {977 27 740 264 502}
+check_fails "offset applied with the wrong sign" {codes::report $path}
+write_run $path $levels [concat $calibration {976 26 739 263 501}] {976 26 739 263 501}
+check_fails "no offset applied" {codes::report $path}
+write_run $path $levels {65 66 63 976 26 739 263 501} {975 25 738 262 500} calibrations 3
+check_fails "three calibration conversions" {codes::calibration [codes::raw $path]}
+write_run $path $levels [concat $calibration {976 26 739 263 501}] {975 25 738 262 500} drop toprst
+check_fails "no TOPRST column" {codes::raw $path}
+write_run $path $levels [concat $calibration {976 26 739 263 501}] {975 25 738 262 500} drop comp
+check_fails "no comparator column" {codes::report $path}
 
 puts "sfdr: known answers"
 set path [file join $work frontend.txt]

@@ -28,10 +28,13 @@ expect "1.99 V refused" 1 {sim::check tt 1.99 27}
 expect "supply with a unit refused" 1 {sim::check tt 1.8V 27}
 expect "-41 C refused" 1 {sim::check tt 1.8 -41}
 expect "106 C refused" 1 {sim::check tt 1.8 106}
+expect "clock from release accepted" 0 {sim::check tt 1.8 27 release}
+expect "unknown clock start refused" 1 {sim::check tt 1.8 27 late}
 
 puts "sim: make refuses before simulating"
 expect "make sim CORNER=nokit fails" 1 {exec make -s -C $root sim CORNER=nokit}
 expect "make sim VDD=2.5 fails" 1 {exec make -s -C $root sim VDD=2.5}
+expect "make sim CLOCK=late fails" 1 {exec make -s -C $root sim CLOCK=late}
 
 puts "sim: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -10,9 +10,13 @@ The first reset-gate booster lifted its pump capacitor with TOPRST itself. TOPRS
 
 The first switch design lifted the gate of its top-plate charge device with a pump driven from TRACK. TRACK stands low through reset and the four calibration conversions, so Cb was never charged before the first normal sample. In the convert bench at tt (signoff sim, schematic) the first level, 7.8 V, read code 1 while the four later levels were within 0.5 LSB. The fix is the same as for the reset switches: a doubler clocked by CLK keeps a small reservoir near 2 VDD, and a level shifter puts it on the charge device's gate while the switch is off. hvswitch gained a CLK port. The same bench then read all five levels within 0.5 LSB.
 
-## Transient stall in the well diodes
+## Well junctions of the switch
 
-With their real areas, the kit's deep n-well and p-well diode models get a series resistance far below a milliohm in ngspice, and the convert bench crawled at the first sample of 5.9 V after 0.2 V (it had reached 6.88 us after 20 minutes). The well junctions now carry their zero-bias capacitance on the perimeter term with a token area, and the turn-off diode has no perimeter term. The convert bench then ran in 4.5 minutes at tt.
+The switch's well junctions first sat inside hvswitch as the kit's parasitic diode models, with a token area and their capacitance on the perimeter term, because with their real areas the convert bench crawled. Magic extracts no device for these junctions, so the drawn switch could never match such a schematic in LVS. They now sit beside the switch in hvswitch_wells, which the top level and every bench that holds the switch instance. The turn-off diode became a diode-connected nfet_g5v0d10v5 in the BP well (XMOFF), which Magic extracts at its drawn size. The n-wells on the inner nets top and pump are always reverse-biased and add under 20 fF each. They have no element in the schematic, and the drawn cell carries Magic's well capacitance for them.
+
+## Stall at ss, 1.62 V and 105 C
+
+The convert bench with an 8.1 V first level at ss, 1.62 V and 105 C made no progress during the first normal sample (a copy of the bench with that first level, run by `tclsh scripts/sim.tcl ss 1.62 105`, schematic). It had not finished after 12 minutes, and its time step stayed between 0.04 and 0.6 ps from 4.978 us on, about 190 ns into tracking, with BP at VIN. A front-end testbench at the same corner with 8.1 V on the pin showed the same stall in its second tracking window. It ran in 11 s without the well junctions, stalled with the p-well to deep n-well junction alone, and ran in 11 s with that junction's model copied and its series resistance set to zero. With real areas every junction model stalled at the first tracking window, with trapezoidal or Gear integration. The cause is the internal node that the series resistance gives each of the kit's well diode models, which becomes stiff at 105 C. The junctions in hvswitch_wells are now their zero-bias capacitances from the kit's model, area and perimeter (76 fF from BP to VIN, 63 fF from VIN and 45 fF from BP to the substrate). None of them conducts while BP stays between -0.3 V and VIN, which the stress bench holds. The same copy of the bench then converted all five levels within 0.5 LSB in 5.1 minutes of one core. The extracted switch also carries Magic's area capacitance of these wells, about a third of these values, so they are counted twice there.
 
 ## Switch turn-on and turn-off
 
@@ -56,9 +60,9 @@ Icarus refused a constant part-select inside always_comb, so the saturation beca
 
 Every d_cosim output reads 0 before the first Verilog event, and an rst_n that is high at time zero leaves every output unknown. The testbenches hold RST_N low from time zero.
 
-## Convert bench stops at ff and in one mismatch sample
+## Convert bench stops at ff
 
-At ff the convert bench stops at the start of its transient with "Too many iterations without convergence", and mismatch sample 5 stops with "Timestep too small" 1 ns after R15 of the sixth conversion, where many controller outputs switch together (signoff run on signoff/carvolt.toml). The cause is not found yet. Gear integration with a 1 TOhm shunt on every node let the ff run start in a 50 ns test, but the nominal tt run then stopped at the same instant as sample 5, so it was not kept. Both rows are open in the pending list.
+At ff the convert bench stopped at the start of its transient with "Too many iterations without convergence" (signoff run on signoff/carvolt.toml, schematic). It held VDD at DC from t = 0, so ngspice had to find a DC state for the whole converter with the controller's outputs undefined. The bench now ramps VDD and VREF from zero in 100 ns with RST_N low, as the product powers up, and the ff run converts all five levels within 0.5 LSB at 72.7 uA (`signoff sim signoff/carvolt.toml convert --corner ff --samples 0`, schematic).
 
 ## Front-end SFDR under 62 dB
 
