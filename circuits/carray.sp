@@ -6,7 +6,7 @@
 * Every group sets mult equal to m, so that its mismatch draw has the group's sigma.
 
 * Sampling capacitor
-XCS X BP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=150 mult=150 $ 150 units set the 8.192 V full scale with VREF = 1.2 V
+XCS X BP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=150 mult=150 $ 150 units set the 8.192 V full scale from a 1.2 V reference
 
 * Binary DAC
 XC9 X B9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512 $ MSB group
@@ -21,15 +21,17 @@ XC1 X B1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 XC0 X B0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 $ LSB
 XCT X BT sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 $ terminating unit, makes the DAC 1,024 units
 
-* Dummy ring
-XCD BT BT sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=144 mult=144 $ ring around a 35 x 34 array, plates shorted
-
-* Estimated wire loads
-CWX X 0 250f $ wire estimate, X tree on met4 across the array
-CWBP BP 0 60f $ wire estimate, BP tree to the 150 units and the switch
-CWB9 B9 0 80f $ wire estimate, bottom-plate met3 of 512 units
-CWB8 B8 0 40f $ wire estimate
-CWB7 B7 0 20f $ wire estimate
-CWB6 B6 0 10f $ wire estimate
+* Dummies, both plates on one net
+* The top ring and ten spare places hold X, so the X lines can cross them. The side rings hold B8,
+* the net of the outer columns, and each unit of the bottom ring holds the net of the unit above it.
+XDX X X sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=49 mult=49 $ top ring of 39 and 10 spare places
+XD9 B9 B9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16 $ bottom ring
+XD8 B8 B8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=74 mult=74 $ side rings of 33 and bottom ring
+XD7 B7 B7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4 $ bottom ring
+XD6 B6 B6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2 $ bottom ring
+XDS BP BP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4 $ bottom ring
+XD4 B4 B4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 $ bottom ring
+XD0 B0 B0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 $ bottom ring
+XDT BT BT sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 $ bottom ring
 
 .ends carray
