@@ -4,6 +4,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all sim test layout model flow clean
 
@@ -15,8 +16,19 @@ include rtl/rtl.mk
 sim: rtl
 	tclsh scripts/sim.tcl $(CORNER) $(VDD) $(TEMP)
 
+# Drawn core with DRC, LVS and extraction, Magic's own output in build/layout/magic.log
+# Magic exits with 0 when a script stops on an error, so the closing count must be there too.
+layout:
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	status=$$?; \
+	grep '^layout:' build/layout/magic.log; \
+	if [ $$status -ne 0 ] || ! grep -q '^layout: [0-9]* cells, 0 failed$$' build/layout/magic.log; then \
+		echo "make layout: failed, see build/layout/magic.log" >&2; exit 1; \
+	fi
+
 # Sign-off, pending list and the project's own tests
-test: rtl
+test: rtl layout
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
 		echo "test: signoff run $$config"; \
@@ -27,7 +39,7 @@ test: rtl
 	tclsh tests/run.tcl $$passed $$failed
 
 # Parts not built yet, listed in signoff/pending
-layout model flow:
+model flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
