@@ -3,7 +3,7 @@
 namespace eval waveform {}
 
 # Read a wrdata table written with wr_singlescale and wr_vecnames
-proc waveform::read {path} {
+proc waveform::read {path {minimum 2}} {
     if {![file readable $path]} {
         error "waveform file $path is missing"
     }
@@ -11,7 +11,7 @@ proc waveform::read {path} {
     set text [::read $channel]
     close $channel
     set lines [split [string trim $text] "\n"]
-    if {[llength $lines] < 3} {
+    if {[llength $lines] < $minimum + 1} {
         error "waveform file $path holds no data"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]

@@ -3,6 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts codes.tcl]
 source [file join $root scripts sfdr.tcl]
+source [file join $root scripts ratio.tcl]
+source [file join $root scripts settling.tcl]
 
 set work [file join $root build tests scripts]
 file mkdir $work
@@ -93,6 +95,118 @@ proc sine {spurs} {
     }
     return $values
 }
+
+# Write the two AC currents into X for DAC and sampling capacitances in farads
+proc write_ratio {path dac sampling {frequency 1e6} {rows 1}} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set channel [open $path w]
+    puts $channel "frequency dac_re dac_im bp_re bp_im"
+    for {set row 0} {$row < $rows} {incr row} {
+        # A 50 Ohm source gives each current a small real part
+        set values {}
+        foreach capacitance [list $dac $sampling] {
+            set loss [expr {$omega * 50.0 * $capacitance}]
+            set magnitude [expr {$omega * $capacitance / sqrt(1.0 + $loss * $loss)}]
+            lappend values [expr {$magnitude * sin(atan($loss))}] [expr {$magnitude * cos(atan($loss))}]
+        }
+        puts $channel "$frequency $values"
+    }
+    close $channel
+}
+
+# Write a hold waveform, HOLD crossing half the supply at 10.5 ns and BP decaying from 8.19 V with a time constant
+# Each pulse adds a 0.2 ns excursion to BP, as time and level.
+proc write_settling {path tau {pulses {}} {falling 0} {start 8.19} {end 80e-9}} {
+    set channel [open $path w]
+    puts $channel "time hold bp x vdd"
+    for {set step 0} {$step * 10e-12 <= $end + 1e-15} {incr step} {
+        set time [expr {$step * 10e-12}]
+        set hold [expr {$time < 10e-9 ? 0.0 : ($time > 11e-9 ? 1.8 : 1.8 * ($time - 10e-9) / 1e-9)}]
+        if {$falling} {
+            set hold [expr {1.8 - $hold}]
+        }
+        set bp [expr {$time < 10.5e-9 ? $start : $start * exp(-($time - 10.5e-9) / $tau)}]
+        foreach {at level} $pulses {
+            if {abs($time - $at) < 0.1e-9} {
+                set bp [expr {$bp + $level}]
+            }
+        }
+        puts $channel "$time $hold $bp 0.2 1.8"
+    }
+    close $channel
+}
+
+puts "ratio: known answers"
+set unit 10e-15
+set path [file join $work ratio.txt]
+write_ratio $path [expr {1024 * $unit}] [expr {150 * $unit}]
+lassign [ratio::capacitances $path] dac sampling
+check "DAC reads 10.24 pF ([format %.6g $dac])" {abs($dac / 10.24e-12 - 1.0) < 1e-4}
+check "sampling reads 1.5 pF ([format %.6g $sampling])" {abs($sampling / 1.5e-12 - 1.0) < 1e-4}
+check "exact ratio gives 0 %" {abs([ratio::error_pct $dac $sampling]) < 1e-3}
+write_ratio $path [expr {1024 * 1.001 * $unit}] [expr {150 * $unit}]
+set error [ratio::error_pct {*}[ratio::capacitances $path]]
+check "DAC 0.1 % high gives +0.1 % ([format %.5f $error])" {abs($error - 0.1) < 1e-3}
+write_ratio $path [expr {1024 * $unit}] [expr {150 * 1.001 * $unit}]
+set error [ratio::error_pct {*}[ratio::capacitances $path]]
+check "sampling 0.1 % high gives -0.0999 % ([format %.5f $error])" {abs($error + 0.0999) < 1e-3}
+write_ratio $path [expr {1024 * $unit}] [expr {150 * $unit}] 2e6
+check "frequency taken from the file" {abs([lindex [ratio::capacitances $path] 0] / 10.24e-12 - 1.0) < 1e-4}
+
+puts "ratio: bad input"
+check_fails "missing file" {ratio::capacitances [file join $work absent.txt]}
+write_ratio $path [expr {1024 * $unit}] [expr {150 * $unit}] 1e6 2
+check_fails "two frequencies" {ratio::capacitances $path}
+write_ratio $path [expr {1024 * $unit}] 0.0
+check_fails "no sampling current" {ratio::capacitances $path}
+write_ratio $path [expr {1024 * $unit}] [expr {150 * $unit}] 0.0
+check_fails "zero frequency" {ratio::capacitances $path}
+set channel [open [file join $work garbled.txt] w]
+puts $channel "frequency dac_re dac_im bp_re"
+puts $channel "1e6 0 6.4e-5 0"
+close $channel
+check_fails "sampling column missing" {ratio::capacitances [file join $work garbled.txt]}
+set channel [open [file join $work garbled.txt] w]
+puts $channel "frequency dac_re dac_im bp_re bp_im"
+puts $channel "1e6 0 6.4e-5 0 nan(ind)"
+close $channel
+check_fails "garbled value" {ratio::capacitances [file join $work garbled.txt]}
+
+puts "settling: known answers"
+set path [file join $work settling.txt]
+write_settling $path 1e-9
+lassign [settling::measure $path] time level
+check "1 ns time constant settles in ln(4095) ns ([format %.4f [expr {$time * 1e9}]])" {abs($time - 8.3178e-9) < 0.01e-9}
+check "BP at the window end is near 0 ([format %.3g $level])" {abs($level) < 1e-6}
+write_settling $path 2e-9
+lassign [settling::measure $path] time level
+check "2 ns time constant settles in twice that ([format %.4f [expr {$time * 1e9}]])" {abs($time - 16.6355e-9) < 0.01e-9}
+
+puts "settling: last excursion, both orders"
+write_settling $path 1e-9 {30e-9 3e-3 40e-9 -4e-3}
+lassign [settling::measure $path] time level
+check "negative excursion last ([format %.3f [expr {$time * 1e9}]] ns)" {$time > 29.4e-9 && $time < 29.7e-9}
+write_settling $path 1e-9 {30e-9 -4e-3 40e-9 3e-3}
+lassign [settling::measure $path] time level
+check "positive excursion last ([format %.3f [expr {$time * 1e9}]] ns)" {$time > 29.4e-9 && $time < 29.7e-9}
+
+puts "settling: bad input"
+check_fails "missing file" {settling::measure [file join $work absent.txt]}
+write_settling $path 1e-9 {} 1
+check_fails "HOLD falling" {settling::measure $path}
+write_settling $path 1e-9 {} 0 1.0
+check_fails "BP not at full scale" {settling::measure $path}
+write_settling $path 20e-9
+check_fails "BP still high at the end" {settling::measure $path}
+write_settling $path 1e-9 {} 0 8.19 30e-9
+check_fails "waveform shorter than the window" {settling::measure $path}
+set channel [open [file join $work garbled.txt] w]
+puts $channel "time hold bp x vdd"
+puts $channel "0 0 8.19 1.2 1.8"
+puts $channel "1e-9 0 8.19 1.2"
+puts $channel "2e-9 1.8 0 1.2 1.8"
+close $channel
+check_fails "short line" {settling::measure [file join $work garbled.txt]}
 
 puts "codes: known answers"
 set levels {7.8 0.2 5.9 2.1 4.0}
