@@ -6,7 +6,7 @@ TEMP ?= 27
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test layout model flow clean
+.PHONY: all sim test layout pictures model flow clean
 
 all: rtl
 
@@ -26,6 +26,11 @@ layout:
 	if [ $$status -ne 0 ] || ! grep -q '^layout: [0-9]* cells, 0 failed$$' build/layout/magic.log; then \
 		echo "make layout: failed, see build/layout/magic.log" >&2; exit 1; \
 	fi
+
+# Pictures of the drawn cells for the notes, committed as doc/*.png
+pictures: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/carray.gds -rd png=doc/carray.png -rd width=900 -rd height=660
+	klayout -zz -r layout/picture.py -rd gds=build/layout/holdcal.gds -rd png=doc/holdcal.png -rd width=500 -rd height=400
 
 # Sign-off, pending list and the project's own tests
 test: rtl layout
