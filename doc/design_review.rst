@@ -48,7 +48,9 @@ first review and S1 from the second.
      - The 150 units and the DAC units are one array of one unit cell
        (``carray``), drawn together. X keeps under 0.5 fF to the HV gate and
        to Cb.
-     - the drawn core and its analog configuration, not built yet
+     - ``signoff/core.toml``, row ``array_ratio`` on the extracted array
+       (+0.019 % at tt), and the benches of ``signoff/carvolt.toml`` on the
+       extracted array
    * - R5
      - With HOLD released on the DAC reset edge, the floating BP is pushed to
        about -1 V.

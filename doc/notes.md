@@ -1,6 +1,6 @@
 # Design notes
 
-Each note below records a design failure met while the first-cut circuits were built, with its cause and its fix. Every figure comes from the schematic in ngspice with the kit's models. Figures from the convert, stress and frontend benches come from `signoff sim` or `signoff run` on signoff/carvolt.toml. The others come from short block testbenches that are not kept in the project, named where they appear.
+Each note below records a design failure met while the first-cut circuits were built, with its cause and its fix. Every figure comes from the schematic in ngspice with the kit's models, except in the section Drawn core and the notes after it, where each figure says whether it comes from the extracted layout. Figures from the convert, stress and frontend benches come from `signoff sim` or `signoff run` on signoff/carvolt.toml. The others come from short block testbenches that are not kept in the project, named where they appear.
 
 ## Reset switch gate boosted only on TOPRST edges
 
@@ -63,3 +63,50 @@ At ff the convert bench stops at the start of its transient with "Too many itera
 ## Front-end SFDR under 62 dB
 
 The frontend bench reads 52.6 dB at tt, 56.1 dB at ss and 48.9 dB at ff, with the second harmonic near -52.5 dBc at tt (signoff run on signoff/carvolt.toml). In this bench X swings by up to 1 V below VREF and stays there, while in a conversion the search brings X back to VREF. The preamp's input capacitance changes over that swing, which is the suspected cause. It has not been confirmed, and no fix is made yet.
+
+## Drawn core
+
+`make layout` draws carray and holdcal in Magic from the kit's device generators (`layout/core.tcl`), writes `build/layout/CELL.gds`, and runs DRC, netgen LVS against `circuits/CELL.sp` and extraction. `signoff/carvolt.toml` then simulates both cells from their extracted netlists, and `signoff/core.toml` holds each alone. The pictures `doc/carray.png` and `doc/holdcal.png` are made by `make pictures` from the same layout.
+
+The array holds 37 columns of 32 places at a pitch of 5.06 um by 3.6 um, inside a ring of dummy units, and measures 196 um by 141 um with its buses. Each column holds one group, and the columns placed symmetrically about the middle column hold the same group, so a linear gradient in x and y cancels in B9, B8, B7, B6 and the sampling units. The last 22 sampling units are centred in the middle column. X enters from a bus above the top ring and runs down the middle of every column on m4, over nothing but the units' own plates and the gaps between them. The bottom plates are joined on m3 beside each unit's via, and leave downward on m2 to twelve m3 buses under the array. BP is the lowest bus, on the side where the switch will sit, about 140 um from the X bus. The hold and calibration devices each sit in their own guard ring, tied to VSS, with the kit generator's spacings.
+
+| Figure | carray | holdcal | Source | Command |
+|---|---|---|---|---|
+| DRC errors, Magic's full rules | 0 | 0 | layout | `make layout` |
+| LVS, netgen | match | match | extracted | `make layout` |
+| Extraction of the flattened cell | 0.4 s | 0.01 s | extracted | `make layout` |
+| DRC (KLayout and Magic), LVS and extraction in signoff | pass | pass | extracted | `signoff run signoff/core.toml` |
+| Extraction and match in signoff | 4.2 s | | extracted | `time signoff extract signoff/core.toml carray` |
+| Area | 27,695 um2 | 84.5 um2 | layout | `signoff run signoff/core.toml` |
+
+Magic adds 0.76 fF of X coupling to every active unit beyond its 9.25 fF MIM device (0.761 fF for the sampling units and 0.762 fF for B9 in `build/layout/carray.spice`). The 1,326 units extract in well under a second, so neither the ring nor the via arrays nor the MIM layer slow the extraction of this drawing.
+
+| Row (signoff/core.toml) | Limit | tt | ss | ff | Source | Command |
+|---|---|---|---|---|---|---|
+| DAC over sampling capacitance, error from 1024/150 | within 0.05 % | +0.019 % | +0.015 % | +0.023 % | extracted | `signoff sim signoff/core.toml array_ratio --corner tt` |
+| BP from 8.19 V to within 2 mV after HOLD rises | 31.25 ns | 6.1 ns | 9.1 ns | 4.7 ns | extracted | `signoff sim signoff/core.toml hold_settling --corner tt` |
+
+At ss, 1.62 V and 105 C the hold settling takes 11.6 ns (`signoff sim signoff/core.toml hold_settling --corner ss --at temp=105`, extracted). The ratio row has no mismatch run. With the kit's 0.22 % sigma for one unit, the sampling group alone has a sigma of 0.018 %, so the random part of the gain error is as large as the drawn one.
+
+The convert bench at tt on the extracted carray and holdcal, with the other blocks as schematics, reads codes 975, 25, 738, 263 and 500 for 7.8, 0.2, 5.9, 2.1 and 4.0 V, a total error of 0.5 LSB and 54.7 uA (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0`). It took 9 min 41 s (8 min 39 s of CPU) on the shared machine at a load near 5. At a similar load, the same command in a copy of the project as it stood before the drawing (schematic array with its wire loads, 10 um hold device) took 7 min 24 s (6 min 21 s of CPU) and read the same codes.
+
+## Dummy ring on BT took the outer units' X coupling
+
+The first drawing kept all dummies on BT, as the schematic had them. The m4 landing of every unit couples 0.06 to 0.1 fF to the bottom plates of its neighbours, so the ring below and beside the array took 7.1 fF of X coupling into the DAC's total, while the column on the right lost 3.1 fF because its right-hand neighbour had no landing on X. The ratio read +0.051 % (Magic's extraction of the drawing, ratio from the extracted capacitors). The fix gives each side of the ring the net that balances it. The top ring is on X, so X crosses it freely and nothing counts. The side rings are on B8, the group of both outer columns, so the coupling that the left ring takes from the first column makes up for what the last column misses. Each unit of the bottom ring is shorted to the unit above it, so the lowest unit of a column sees the same neighbour as any other. The ratio then reads +0.019 % at tt.
+
+## Spare places on BP beside active landings
+
+The second drawing filled the ten spare places of the 37 by 32 array with five X dummies above and five BP dummies below the last 22 sampling units in the middle column. The pads of the BP dummies faced the X landings of the next column, which added 0.57 fF to the sampling group alone (0.026 fF more for each unit of that column) and moved the ratio to -0.020 %. The five places below now hold B4 units, and all ten spares are X dummies under the top ring, in columns 18 and 19.
+
+## netgen read a property from a comment
+
+The sampling capacitor's comment in `circuits/carray.sp` held "VREF = 1.2 V" after the `$`. ngspice ignores the comment, but netgen read a property from it and reported property errors in LVS. The comment no longer holds an equals sign. The comments of XMINP in `circuits/latch.sp` and XMREF in `circuits/preamp.sp` hold "L=0.3" and "L=1" in the same way, which will fail LVS when those blocks are drawn.
+
+## Hold device slower than its size reason
+
+The size reason of XMHOLD promised a few nanoseconds. The hold settling bench on the schematic array reads 15.6 ns at ss for the 10 um device, 10.4 ns at tt and 7.8 ns at ff (`signoff sim signoff/core.toml hold_settling --corner ss --schematic`). The device discharges BP in saturation for most of the swing, so the time falls with width. It is now 20 um in four fingers, which settles in 9.1 ns at ss on the extracted cells.
+
+## Convert run on the schematic stalls without the wire loads
+
+With the estimated wire loads gone from `circuits/carray.sp`, the convert bench on the schematics at tt did not finish in 20 minutes (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0 --schematic`). The run reaches 4.9167 us, just after F2 of the first normal conversion, in 2.5 minutes, and then crawls. There both clock doublers switch (PUMP_A and PUMP_B in hvswitch and dacdrv), as in finding D6 of the design review. Putting back either the 250 fF on X or the 60 fF on BP alone lets the run pass 5 us in 2.5 minutes (ngspice on the saved deck, 5 us), and the run on the extracted array finishes, so the stall shows how close the pumps are to it rather than a fault of the array. `make sim` uses the same schematics and is exposed to it at tt. It is not fixed here, because it lies in hvswitch and dacdrv.
+
