@@ -5,8 +5,9 @@ VDD ?= 1.8
 TEMP ?= 27
 CLOCK ?= power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test layout model flow clean
+.PHONY: all sim test layout pictures model flow clean
 
 all: rtl
 
@@ -16,8 +17,24 @@ include rtl/rtl.mk
 sim: rtl
 	tclsh scripts/sim.tcl $(CORNER) $(VDD) $(TEMP) $(CLOCK)
 
+# Drawn core with DRC, LVS and extraction, Magic's own output in build/layout/magic.log
+# Magic exits with 0 when a script stops on an error, so the closing count must be there too.
+layout:
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	status=$$?; \
+	grep '^layout:' build/layout/magic.log; \
+	if [ $$status -ne 0 ] || ! grep -q '^layout: [0-9]* cells, 0 failed$$' build/layout/magic.log; then \
+		echo "make layout: failed, see build/layout/magic.log" >&2; exit 1; \
+	fi
+
+# Pictures of the drawn cells for the notes, committed as doc/*.png
+pictures: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/carray.gds -rd png=doc/carray.png -rd width=900 -rd height=660
+	klayout -zz -r layout/picture.py -rd gds=build/layout/holdcal.gds -rd png=doc/holdcal.png -rd width=500 -rd height=400
+
 # Sign-off, pending list and the project's own tests
-test: rtl
+test: rtl layout
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
 		echo "test: signoff run $$config"; \
@@ -28,7 +45,7 @@ test: rtl
 	tclsh tests/run.tcl $$passed $$failed
 
 # Parts not built yet, listed in signoff/pending
-layout model flow:
+model flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
