@@ -27,13 +27,44 @@ proc sim::check {corner supply temperature {clock power}} {
     }
 }
 
+# List the cells that signoff/carvolt.toml simulates from their layout
+proc sim::drawn {root} {
+    set channel [open [file join $root signoff carvolt.toml] r]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach {match cell} [regexp -all -inline {\[\[cell\]\]\s*name\s*=\s*"(\w+)"\s*layout\s*=} $text] {
+        lappend cells $cell
+    }
+    return $cells
+}
+
+# Draw the core and extract the drawn cells, as signoff simulates them
+proc sim::extract {root cells} {
+    puts "sim: make layout and signoff extract $cells"
+    exec sh -c "cd '$root' && make -s layout > /dev/null && signoff extract signoff/carvolt.toml $cells > /dev/null" 2>@1
+    foreach cell $cells {
+        if {![file exists [file join $root build extracted $cell.spice]]} {
+            error "signoff extract wrote no netlist for $cell"
+        }
+    }
+}
+
 # Write the deck with the kit's models for the corner in front of the bench
-proc sim::deck {root folder corner supply temperature clock} {
+# Each drawn cell comes from its extracted netlist in place of its schematic.
+proc sim::deck {root folder corner supply temperature clock {drawn {}}} {
     variable vref
     global env
     set channel [open [file join $root benches convert.sp] r]
     set bench [read $channel]
     close $channel
+    foreach cell $drawn {
+        set schematic "\$ROOT/circuits/$cell.sp"
+        if {[string first $schematic $bench] < 0} {
+            error "the convert bench does not include $schematic"
+        }
+        set bench [string map [list $schematic [file join $root build extracted $cell.spice]] $bench]
+    }
     set bench [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $bench]
     if {$clock eq "release"} {
         if {![regsub -line {^\.param clock_start=.*$} $bench {.param clock_start=759.5n} bench]} {
@@ -71,7 +102,9 @@ proc sim::run {root corner supply temperature {clock power}} {
     set folder [file join $root build sim "${corner}_${supply}V_${temperature}C_clock_$clock"]
     file delete -force $folder
     file mkdir $folder
-    sim::deck $root $folder $corner $supply $temperature $clock
+    set drawn [sim::drawn $root]
+    sim::extract $root $drawn
+    sim::deck $root $folder $corner $supply $temperature $clock $drawn
 
     puts "sim: convert bench at $corner, $supply V, $temperature C, clock from $clock, in $folder"
     set start [clock seconds]

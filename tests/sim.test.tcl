@@ -31,6 +31,19 @@ expect "106 C refused" 1 {sim::check tt 1.8 106}
 expect "clock from release accepted" 0 {sim::check tt 1.8 27 release}
 expect "unknown clock start refused" 1 {sim::check tt 1.8 27 late}
 
+puts "sim: drawn cells"
+set config [file join $root build tests sim]
+file mkdir [file join $config signoff]
+set channel [open [file join $config signoff carvolt.toml] w]
+puts $channel "\[library\]\ncells = \[\"a\", \"b\"\]\n\n\[\[cell\]\]\nname = \"b\"\nlayout = \"build/layout/b.gds\"\n\n\[\[cell\]\]\nname = \"a\"\nparasitics = \"c\"\n\n\[\[cell\]\]\nname = \"c\"\nlayout = \"build/layout/c.gds\""
+close $channel
+expect "cells with a layout are b and c ([sim::drawn $config])" 0 {
+    if {[sim::drawn $config] ne {b c}} {
+        error "read [sim::drawn $config]"
+    }
+}
+expect "a drawn cell the bench lacks is refused" 1 {sim::deck $root $config tt 1.8 27 power {absent}}
+
 puts "sim: make refuses before simulating"
 expect "make sim CORNER=nokit fails" 1 {exec make -s -C $root sim CORNER=nokit}
 expect "make sim VDD=2.5 fails" 1 {exec make -s -C $root sim VDD=2.5}
