@@ -13,6 +13,15 @@ namespace eval codes {
     variable before_r15 3e-9
 }
 
+# Read a waveform table, once while a report holds it
+proc codes::table {path} {
+    variable held
+    if {[info exists held] && [lindex $held 0] eq $path} {
+        return [lindex $held 1]
+    }
+    return [waveform::read $path]
+}
+
 # Take the logic threshold from the calibration flag, which is high after reset
 proc codes::threshold {names rows} {
     set high [waveform::maximum $rows [waveform::column $names calibrating]]
@@ -34,7 +43,7 @@ proc codes::word {rows columns time threshold} {
 # Read every conversion that DONE marks
 proc codes::conversions {path} {
     variable bits
-    lassign [waveform::read $path] names rows
+    lassign [codes::table $path] names rows
     set threshold [codes::threshold $names $rows]
     set done [waveform::column $names done]
     set calibrating [waveform::column $names calibrating]
@@ -67,7 +76,7 @@ proc codes::conversions {path} {
 proc codes::raw {path} {
     variable bits
     variable before_r15
-    lassign [waveform::read $path] names rows
+    lassign [codes::table $path] names rows
     set threshold [codes::threshold $names $rows]
     set toprst [waveform::column $names toprst]
     set calibrating [waveform::column $names calibrating]
@@ -99,7 +108,7 @@ proc codes::raw {path} {
 
 # Return the reset switches' gate level at the first sampling instant, the first fall of TOPRST
 proc codes::first_sample_gate {path} {
-    lassign [waveform::read $path] names rows
+    lassign [codes::table $path] names rows
     set threshold [codes::threshold $names $rows]
     set falls [waveform::falling $rows [waveform::column $names toprst] $threshold]
     if {[llength $falls] == 0} {
@@ -159,6 +168,19 @@ proc codes::errors {conversions} {
 
 # Print codes, calibration, errors and the figures
 proc codes::report {path} {
+    variable levels
+    variable calibrations
+    variable held
+    set held [list $path [waveform::read $path]]
+    try {
+        codes::summary $path
+    } finally {
+        unset held
+    }
+}
+
+# Print the summary of one held run
+proc codes::summary {path} {
     variable levels
     variable calibrations
     set conversions [codes::conversions $path]
