@@ -168,8 +168,6 @@ proc codes::errors {conversions} {
 
 # Print codes, calibration, errors and the figures
 proc codes::report {path} {
-    variable levels
-    variable calibrations
     variable held
     set held [list $path [waveform::read $path]]
     try {
