@@ -5,21 +5,28 @@
 * Bottom-plate drivers
 * Each bit has a VDD predriver and an inverter powered from VREF, so a high D puts its group on VREF.
 * The VREF inverters sit in an n-well on VREF, which keeps the lvt PMOS free of body effect at ss.
+* Bits 9 to 7 pull DN up through a poly resistor, so these groups start to fall a few ns after
+* their D input, once the X reset switch conducts at R15, and take about 4 ns. Falling at once, they
+* drag X down at 2 V/ns and pull BP and the groups held low below ground. Bits 6 to 0 carry 127
+* units and fall at once.
 
 * Bit 9
-XPD9 DN9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 60 fF of gate in under 1 ns
-XND9 DN9 D9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS width, mobility ratio
+XPD9 SP9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so its channel charge stays off DN9
+XRP9 SP9 DN9 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ about 130 kOhm into 60 fF, so B9 starts to fall about 5 ns after D9 at tt
+XND9 DN9 D9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls DN9 down at once, so a trial still rises fast
 XPB9 B9 DN9 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 4.8 pF to VREF with tau near 3 ns at ss
 XNB9 B9 DN9 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full VDD drive, tau under 1 ns
 
 * Bit 8
-XPD8 DN8 D8 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smaller load than bit 9
+XPD8 SP8 D8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 9
+XRP8 SP8 DN8 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ as bit 9, half the load, so B8 falls a little earlier
 XND8 DN8 D8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPB8 B8 DN8 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ half of bit 9, same tau
 XNB8 B8 DN8 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of bit 9
 
 * Bit 7
-XPD7 DN7 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD7 SP7 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 9
+XRP7 SP7 DN7 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ as bit 9, a quarter of the load, still after the switch conducts
 XND7 DN7 D7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPB7 B7 DN7 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the group
 XNB7 B7 DN7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the group
