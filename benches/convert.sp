@@ -17,9 +17,10 @@ Carvolt whole converter, reset, calibration and five DC levels
 .param tclk=62.5n
 .param tr0=760n
 
-* Supplies and reference
-VDD vdd 0 {vdd}
-VREFS vref_src 0 {vref}
+* Supplies and reference, ramped from zero with RST_N low as at power-up
+* Held at DC from time zero, the whole converter has no operating point that ngspice finds at every corner.
+VDD vdd 0 pwl(0 0 100n {vdd})
+VREFS vref_src 0 pwl(0 0 100n {vref})
 RREF vref_src vref_mid 10
 LREF vref_mid vref 2n
 
