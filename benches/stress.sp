@@ -14,7 +14,7 @@ Carvolt front-end device stress from power-up
 * Conversion 0 is reset and conversion 1 a calibration. The input then climbs through 2.05, 4.1,
 * 6.15 and 8.19 V (twice) and ends with 7.8 V and 0.2 V, so the DAC resets after the full-scale code
 * and after a code with weak groups left low, and a low sample follows a high one. The control lines
-* carry the codes of these levels with the controller's timing.
+* carry the codes of these levels with the controller's timing, as scripts/stimulus.tcl writes them.
 .param tclk=62.5n
 
 * Supplies and reference, ramped from zero

@@ -147,7 +147,7 @@ proc stimulus::events {conversions} {
 }
 
 # Write one PWL source for a control line
-proc stimulus::source {channel signal initial changes} {
+proc stimulus::control {channel signal initial changes} {
     variable delay
     variable transition
     set level [list 0 "{vdd}"]
@@ -219,7 +219,7 @@ proc stimulus::write {path conversions} {
     stimulus::input $channel $conversions
     puts $channel ""
     foreach signal $signals {
-        stimulus::source $channel $signal [dict get $initial $signal] $changes
+        stimulus::control $channel $signal [dict get $initial $signal] $changes
     }
     close $channel
 }
