@@ -91,3 +91,33 @@ first review and S1 from the second.
        same NMOS leaks under 0.1 nA at ff and 105 C.
      - convert run at ff, 1.62 V and 105 C (``make sim CORNER=ff VDD=1.62
        TEMP=105``), five levels within 0.5 LSB on the schematic
+   * - D2
+     - The convert bench held VDD at DC from time zero, so ngspice needed an
+       operating point of the whole converter with the controller's outputs
+       undefined. It found none at ff, and none at tt either once the DAC
+       predrivers changed.
+     - serious
+     - VDD and VREF ramp from zero over 100 ns with RST_N low, as the product
+       powers up.
+     - convert bench at tt, ss and ff, 0.5 LSB on the schematic
+   * - D3
+     - At R15 the set bottom plates fell in about 0.4 ns while the X reset
+       gate was still rising, so X fell at about 2 V/ns and dragged BP to
+       -0.51 V and the groups held low to -0.55 V (B5 after code 975) at ff
+       and -40 C. The stress bench tied every D input low and never saw it.
+     - serious
+     - The stress bench drives the codes of its input levels with the
+       controller's timing. The predrivers of bits 9 to 7 pull up through a
+       poly resistor, so these groups fall only once the reset switch
+       conducts and take about 4 ns.
+     - stress bench, rows ``stress_bp_low`` and ``stress_bottom_plate_low``
+       at ff, -40 and 105 C, -0.096 V and -0.242 V on the schematic
+   * - D8
+     - The stress bench listed its device pairs by hand, so a device added to
+       a block or brought by extraction was silently missed. The latch and
+       its clock gate were not listed.
+     - minor
+     - The pairs come from the netlist that ngspice expanded, and the
+       measurement fails on a transistor of another kind, a node that was
+       not saved or a garbled line.
+     - ``tests/stress.test.tcl``, and the stress bench at ff

@@ -16,15 +16,16 @@ All figures below come from the schematic (first-cut transistor circuits with ju
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| Total error, five levels | within 3 LSB | 0.5 LSB at tt and ss, no value at ff | tt, ss, ff | open, the ff run stops at its first time step |
+| Total error, five levels | within 3 LSB | 0.5 LSB at tt, ss and ff (`signoff sim`, supplies ramped from zero) | tt, ss, ff | met |
 | Total error at typical | within 1.5 LSB | 0.5 LSB | tt | met |
 | Total error, mismatch | within 3 LSB | 0.5 to 1.0 LSB in seven samples, sample 5 stops | 8 samples at tt | open |
 | Supply current at 1 MS/s | 300 uA | 54.6 uA (the controller in d_cosim draws none) | tt | met |
 | Front-end SFDR | at least 62 dB | 52.6 dB at tt (second harmonic near -52.5 dBc), 56.1 dB at ss, 48.9 dB at ff | tt, ss, ff | open |
-| g5v0d10v5 gate stress | 5.5 V | 4.36 V | ff, -40 and 105 C | met |
-| g5v0d10v5 drain stress | 10.5 V | 8.67 V | ff, -40 and 105 C | met |
-| 1.8 V device stress (project row) | 1.98 V | 2.25 V | ff, -40 and 105 C | open |
-| Lowest BP (project row) | above -0.3 V | -0.069 V | ff, -40 and 105 C | met |
+| g5v0d10v5 gate stress, gate to channel and body | 5.5 V | 4.48 V (level shifter in dacdrv) | ff, -40 and 105 C | met |
+| g5v0d10v5 drain stress | 10.5 V | 8.81 V (upper device of the switch's gate pull-down) | ff, -40 and 105 C | met |
+| 1.8 V device stress (project row) | 1.98 V | 2.44 V (kit or2b latch clock gate) | ff, -40 and 105 C | open |
+| Lowest BP (project row) | above -0.3 V | -0.096 V | ff, -40 and 105 C | met |
+| Lowest DAC bottom plate (project row) | above -0.3 V | -0.242 V (B6, at switch turn-off) | ff, -40 and 105 C | met |
 | Pin current at 8.19 V (project row) | 13 uA | 11.5 uA | ff, -40 and 105 C | met |
 | Comparator noise at X, estimate from .noise | 0.35 mV | 0.250 mV (0.202 at tt, 0.165 at ss) | tt, ss, ff | met |
 | SNDR, model | at least 55 dB | no model yet | | open |
@@ -32,9 +33,11 @@ All figures below come from the schematic (first-cut transistor circuits with ju
 
 The SFDR figures come from the frontend bench in a `.ci/run` on a clean clone.
 
+The stress rows come from `signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, after the change to the DAC predrivers. The stress bench runs reset, one calibration and the input staircase with each level's code on the DAC lines and the latch clocked, and takes its device pairs from the netlist that ngspice expanded, so every transistor of the front end, the comparator and the control buffers is covered. It takes about 3 minutes of one core for each ff run. At ff the gate of a g5v0d10v5 device also sits up to 9.99 V below its drain with the device off. The drain rating covers that voltage, and the bench prints it beside gate_v. At tt the same bench reads 13.7 uA of pin current, above the 13 uA that the project row holds at ff (`signoff sim signoff/carvolt.toml stress --corner tt --at temp=27 --samples 0`).
+
 `make sim CORNER=ff VDD=1.62 TEMP=105` reads all five levels within 0.5 LSB at 47.2 uA, with the reset switches boosted (see the design review, finding S1).
 
-The convert bench takes 4.5 minutes of one core at tt. The frontend bench takes about 22 minutes of one core at tt and more than 25 minutes at ff, so the whole `.ci/run` took 34 minutes on 8 cores, more than the 30 minutes it aims at.
+The convert bench took 6.9 minutes of one core at tt, 5.6 at ss and 8.3 at ff in `signoff sim signoff/carvolt.toml convert --corner CORNER --samples 0` on this machine, with the supplies ramped from zero. The frontend bench takes about 22 minutes of one core at tt and more than 25 minutes at ff, so the whole `.ci/run` took 34 minutes on 8 cores, more than the 30 minutes it aims at.
 
 ## Blocks
 
