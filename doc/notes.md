@@ -30,11 +30,11 @@ The floating plates sagged at turn-on, the bottom plate to -0.5 V at ss. The gat
 
 A diode clamp on the lift node stalled the transient, and a g5v0d10v5 PMOS clamp replaces it.
 
-When X falls by about 1 V in 3 ns at turn-off, the DAC bottom plates dip to -0.22 V. The lower gate pull-down was cut from 10 um to 6 um, which did not remove the dips. They stay within the -0.3 V that the stress bench holds BP to, but the bottom plates are not held to it yet.
+When X falls by about 1 V in 3 ns at turn-off, the DAC bottom plates dip to -0.22 V. The lower gate pull-down was cut from 10 um to 6 um, which did not remove the dips. They stay within the -0.3 V that the stress bench now holds BP and every bottom plate to (B6 reaches -0.24 V at ff and 105 C).
 
 ## Overshoot on 1.8 V devices at 1.98 V
 
-The stress bench finds up to 2.25 V between two terminals of a 1.8 V device at ff (2.24 V at -40 C, 2.25 V at 105 C), against the project's limit of 1.98 V. Every fast CMOS edge overshoots the rail: the dacdrv clock inverters that drive the 0.46 pF pump plates and the bit inverters of B6 to B9 reach about 2.2 V, the kit's buf_2 control buffers 2.17 V, the switch's own phase inverters 2.16 V, and the preamp's OUTN 2.12 V. The benches feed VDD from an ideal source. This row is open in the pending list.
+The stress bench finds up to 2.25 V between two terminals of a 1.8 V device at ff (2.24 V at -40 C, 2.25 V at 105 C), against the project's limit of 1.98 V. Every fast CMOS edge overshoots the rail: the dacdrv clock inverters that drive the 0.46 pF pump plates and the bit inverters of B6 to B9 reach about 2.2 V, the kit's buf_2 control buffers 2.17 V, the switch's own phase inverters 2.16 V, and the preamp's OUTN 2.12 V. The benches feed VDD from an ideal source. With its pairs taken from the expanded netlist, the stress bench now also covers the latch, its clock gate and every control buffer, and reads 2.44 V at ff and -40 C and 2.41 V at 105 C, set by the floating node described below. This row is open in the pending list.
 
 ## Double clock edges through the logic bridge
 
@@ -62,7 +62,7 @@ Every d_cosim output reads 0 before the first Verilog event, and an rst_n that i
 
 ## Convert bench stops at ff
 
-At ff the convert bench stopped at the start of its transient with "Too many iterations without convergence" (signoff run on signoff/carvolt.toml, schematic). It held VDD at DC from t = 0, so ngspice had to find a DC state for the whole converter with the controller's outputs undefined. The bench now ramps VDD and VREF from zero in 100 ns with RST_N low, as the product powers up, and the ff run converts all five levels within 0.5 LSB at 72.7 uA (`signoff sim signoff/carvolt.toml convert --corner ff --samples 0`, schematic).
+At ff the convert bench stopped at the start of its transient with "Too many iterations without convergence" (signoff run on signoff/carvolt.toml, schematic). It held VDD at DC from t = 0, so ngspice had to find a DC state for the whole converter with the controller's outputs undefined. The bench now ramps VDD and VREF from zero in 100 ns with RST_N low, as the product powers up, and the ff run converts all five levels within 0.5 LSB at 72.7 uA (`signoff sim signoff/carvolt.toml convert --corner ff --samples 0`, schematic). After the change to the DAC predrivers described below, the bench with supplies held at DC also failed its operating point at tt, after about 8 minutes of gmin and source stepping, so the ramp covers every corner now.
 
 ## Front-end SFDR under 62 dB
 
@@ -114,3 +114,26 @@ The size reason of XMHOLD promised a few nanoseconds. The hold settling bench on
 
 With the estimated wire loads gone from `circuits/carray.sp`, the convert bench on the schematics at tt did not finish in 20 minutes (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0 --schematic`). The run reaches 4.9167 us, just after F2 of the first normal conversion, in 2.5 minutes, and then crawls. There both clock doublers switch (PUMP_A and PUMP_B in hvswitch and dacdrv), as in finding D6 of the design review. Putting back either the 250 fF on X or the 60 fF on BP alone lets the run pass 5 us in 2.5 minutes (ngspice on the saved deck, 5 us), and the run on the extracted array finishes, so the stall shows how close the pumps are to it rather than a fault of the array. `make sim` uses the same schematics and is exposed to it at tt. It is not fixed here, because it lies in hvswitch and dacdrv.
 
+## BP and the bottom plates below ground at R15
+
+TOPRST and the DAC reset leave the controller on the same edge, R15. The bit inverters pulled the set groups down in about 0.4 ns, while the X reset gate took about 1.5 ns to rise, so X fell by up to 0.9 V at about 2 V/ns with nothing holding it. The displacement current through the 150 sampling units took BP below ground through the hold device, and the groups held low followed X through their minimum-size NMOS. The stress bench with real codes reads BP at -0.51 V and B5 at -0.55 V after code 975 at ff and -40 C (-0.49 V and -0.56 V at 105 C, -0.53 V and -0.57 V at tt). The same event put 2.54 V across the B5 driver's PMOS at ff and 105 C and 8.72 V across the sampling device at tt.
+
+The predrivers of bits 9 to 7 now pull DN up through a small PMOS and a 130 kOhm poly resistor, so these groups start to fall a few ns after their D input, once the reset switch conducts, and take about 4 ns. X then dips by about 0.25 V over 5 ns at ff. Bits 6 to 0 still fall at once. BP now stays above -0.10 V and every bottom plate above -0.25 V at ff, -40 and 105 C and at tt (figures in the table below). The lowest plate is now B6 at F4, where the switch turns off, which the note on turn-off describes. A rejected MSB trial now settles within 1 mV on B9 about 10 ns after its edge at ff and 18 ns after it at ss and -40 C, 13 ns before the latch evaluates (stress deck run by hand at ss). The convert bench still reads all five levels within 0.5 LSB at ss (`signoff sim signoff/carvolt.toml convert --corner ss --samples 0`).
+
+| Corner | BP before | BP after | Lowest plate before | Lowest plate after |
+|---|---|---|---|---|
+| ff, 1.98 V, -40 C | -0.513 V | -0.088 V | -0.553 V (B5) | -0.205 V (B6) |
+| ff, 1.98 V, 105 C | -0.486 V | -0.096 V | -0.559 V (B5) | -0.242 V (B6) |
+| tt, 1.8 V, 27 C | -0.532 V | -0.086 V | -0.572 V (B5) | -0.216 V (B6) |
+
+These come from `signoff sim signoff/carvolt.toml stress --corner ff --samples 0` and `signoff sim signoff/carvolt.toml stress --corner tt --at temp=27 --samples 0` on the schematic, before and after the change to dacdrv.
+
+Two other fixes were tried in copies of the stress deck run by hand with ngspice, and not kept. Moving the DAC reset to F15 in the controller, with the plates as fast as before, left BP at -0.29 V and B5 at -0.30 V at tt, because the switch cannot hold X against a 0.4 ns fall. A long switching PMOS in the predriver slowed the fall as well, but its channel charge kicked DN7 to -0.48 V at ff and -40 C.
+
+## Gate-to-drain voltage of the g5v0d10v5 devices
+
+With the device off, the gate of a g5v0d10v5 device sits up to 9.99 V below its drain (the top-plate charge device XMCHARGE at ff). The kit rates the device for 10.5 V from drain to source with the gate at the source, so this voltage falls under the drain limit. The stress measurement holds the gate against its channel, taken as the lower of drain and source for an NMOS and the higher for a PMOS, and against its body, and prints the gate-to-drain maximum beside gate_v.
+
+## Floating stack node in the latch clock gate
+
+The kit's or2b cell that gates the latch clock has a node between its two series PMOS that is left floating and is pushed below ground or above VDD on clock edges. The largest 1.8 V pair in the stress bench after the dacdrv change, 2.44 V at ff and -40 C and 2.41 V at 105 C, lies across one of these PMOS. The kit's cell netlists carry no diffusion areas, so the node holds almost no charge, as the stacks in the switch's first phase logic did. No fix is made yet.
