@@ -312,7 +312,9 @@ proc check {cell} {
 }
 
 # Draw and check every cell
+# Remove the cells of an earlier run first, because load reads them back and new paint would land on old.
 file mkdir $build_dir
+file delete {*}[glob -nocomplain -directory $build_dir *.mag *.ext]
 addpath $build_dir
 set failures 0
 foreach cell $cells {
