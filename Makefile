@@ -32,6 +32,7 @@ layout:
 pictures: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/carray.gds -rd png=doc/carray.png -rd width=900 -rd height=660
 	klayout -zz -r layout/picture.py -rd gds=build/layout/holdcal.gds -rd png=doc/holdcal.png -rd width=500 -rd height=400
+	klayout -zz -r layout/picture.py -rd gds=build/layout/hvswitch.gds -rd png=doc/hvswitch.png -rd width=1000 -rd height=440
 
 # Sign-off, pending list and the project's own tests
 test: rtl layout

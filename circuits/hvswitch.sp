@@ -8,8 +8,6 @@ XMS VIN gate BP BP sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 
 
 * Boost capacitor
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=34 l=34 m=2 mult=2 $ 4.7 pF, about 40 times the gate node
-CWTOP top VSS 10f $ wire estimate
-CWBOTTOM bottom VSS 40f $ wire estimate, met3 bottom plate over field
 
 * Top-plate charge
 XMCHARGE top boost VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.2 ps=16.2 $ refills Cb within the hold time from a weak 2 VDD gate
@@ -20,8 +18,7 @@ XMBOTTOM bottom off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 
 * Top plate to gate
 XMLIFT feed lift top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only carries the gate current that the resistor allows
 XMCLAMP top top lift top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the lift node under the top plate while the plates fall
-XRGATE feed gate VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ about 150 kohm, BP rises under 0.2 V/ns at ff
-CWGATE gate VSS 20f $ wire estimate, gate net to the sampling device
+XRGATE feed gate VSS sky130_fd_pr__res_high_po_0p35 l=160 $ about 150 kohm, BP rises under 0.2 V/ns at ff
 
 * Devices in the BP well
 * The turn-off device, the bottom-plate switch and the lift follower share a p-well on BP over a deep n-well on BP,
