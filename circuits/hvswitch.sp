@@ -36,9 +36,12 @@ XMGATEHIGH gate VDD gate_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad
 XMGATELOW gate_mid off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sinks the BP charge through the diode in 3 to 12 ns, no faster, to spare the DAC drivers
 
 * Start of the boost
-* Both devices meet at start_mid, so neither gate sees more than VDD when lift and BP are high.
+* The devices meet at start_mid, so no gate sees more than VDD when lift, the bottom plate and BP are high.
+* The bottom plate is held at BP from the start phase on, because otherwise the gate charges from the
+* floating plates, which sag 0.5 V onto the bottom plate's junctions and starve the lift device at ss and -40 C.
 XMSTARTLIFT lift start start_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, lift is a gate node
 XMSTARTBP BP start start_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its partner
+XMSTARTBOTTOM bottom start start_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the gate's first charge, tens of fC in a few ns
 
 * Lift release
 XMRELEASE lift boost VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, lift is a gate node

@@ -309,6 +309,7 @@ namespace eval hvswitch {
             XMBOTTOM nfet_g5v0d10v5 5 0.5 2 {bottom off VSS}
             XMSTARTLIFT nfet_g5v0d10v5 2 0.5 1 {lift start start_mid}
             XMSTARTBP nfet_g5v0d10v5 2 0.5 1 {BP start start_mid}
+            XMSTARTBOTTOM nfet_g5v0d10v5 2 0.5 1 {bottom start start_mid}
             XMRELEASE nfet_g5v0d10v5 1 0.5 1 {lift boost VDD}
             XMBOOSTDOWN nfet_g5v0d10v5 2 0.5 1 {boost shift_b VSS}
             XMSHIFTA nfet_g5v0d10v5 4 0.5 1 {shift_b charge VSS}
