@@ -33,7 +33,7 @@ XMOFF BP BP gate BP sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 
 
 * Gate pull-down stack
 XMGATEHIGH gate VDD gate_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.2 ps=16.2 $ splits VIN + VDD with the lower device
-XMGATELOW gate_mid off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sinks the BP charge through the diode in 3 to 12 ns, no faster, to spare the DAC drivers
+XMGATELOW gate_mid off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ with the diode, takes BP from 8.19 V to 2 V in 6 to 13 ns after F4, no faster, to spare the DAC drivers
 
 * Start of the boost
 * The devices meet at start_mid, so no gate sees more than VDD when lift, the bottom plate and BP are high.
