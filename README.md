@@ -12,7 +12,7 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC IP for SKY130 power-man
 
 ## Results
 
-All figures below come from the schematic (first-cut transistor circuits with junction areas and estimated wire loads, no layout) in ngspice 45 with the kit's models. Unless a row says otherwise, they come from one run of `signoff run signoff/carvolt.toml` on this machine. No figure in this table comes from the model or from an extracted layout. Since the capacitor array and the hold switches were drawn, `signoff/carvolt.toml` simulates their extracted netlists, and their own figures are in the design notes (`doc/notes.md`, section Drawn core). The rows that are not met stand in `signoff/pending`.
+All figures below come from the schematic (first-cut transistor circuits with junction areas and estimated wire loads, no layout) in ngspice 45 with the kit's models. Unless a row says otherwise, they come from one run of `signoff run signoff/carvolt.toml` on this machine. No figure in this table comes from the model or from an extracted layout. Since the capacitor array, the hold switches and the high-voltage switch were drawn, `signoff/carvolt.toml` simulates their extracted netlists, and their own figures are in the design notes (`doc/notes.md`, sections Drawn core and Drawn switch). The rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icaru
 
 `make test` runs `signoff run` on every configuration in `signoff/`, prints the open items of `signoff/pending`, runs the project's own tests and ends with a line `N passed, N failed`. CI runs it through `.ci/run`.
 
-`make layout` draws the capacitor array and the hold switches in Magic from the kit's device generators (`layout/core.tcl`), writes `build/layout/carray.gds` and `build/layout/holdcal.gds`, and prints each cell's DRC error count, netgen LVS result and extraction time. It fails on any DRC error or LVS mismatch, and `make test` runs it first. The switch is not drawn yet. `make pictures` redraws `doc/carray.png` and `doc/holdcal.png` from the layout.
+`make layout` draws the capacitor array, the hold switches and the high-voltage switch in Magic from the kit's device generators (`layout/core.tcl`), writes `build/layout/carray.gds`, `build/layout/holdcal.gds` and `build/layout/hvswitch.gds`, and prints each cell's DRC error count, netgen LVS result and extraction time. It fails on any DRC error or LVS mismatch, and `make test` runs it first. The switch's well junctions are not drawn devices, so they stay in `circuits/hvswitch_wells.sp`, which is instanced beside the switch. `make pictures` redraws `doc/carray.png`, `doc/holdcal.png` and `doc/hvswitch.png` from the layout.
 
 `make model` and `make flow` are not built yet and stop with a message. They are listed in `signoff/pending`.
 

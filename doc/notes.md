@@ -114,3 +114,59 @@ The size reason of XMHOLD promised a few nanoseconds. The hold settling bench on
 
 With the estimated wire loads gone from `circuits/carray.sp`, the convert bench on the schematics at tt did not finish in 20 minutes (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0 --schematic`). The run reaches 4.9167 us, just after F2 of the first normal conversion, in 2.5 minutes, and then crawls. There both clock doublers switch (PUMP_A and PUMP_B in hvswitch and dacdrv), as in finding D6 of the design review. Putting back either the 250 fF on X or the 60 fF on BP alone lets the run pass 5 us in 2.5 minutes (ngspice on the saved deck, 5 us), and the run on the extracted array finishes, so the stall shows how close the pumps are to it rather than a fault of the array. `make sim` uses the same schematics and is exposed to it at tt. It is not fixed here, because it lies in hvswitch and dacdrv.
 
+
+## Drawn switch
+
+`make layout` draws hvswitch as the third cell of `layout/core.tcl`, from the same kit generators, and `signoff/carvolt.toml` and `signoff/core.toml` simulate it from its extracted netlist. The devices stand in one row on their guard rails, with 31 metal3 tracks above the row, one for each net, and the MIM capacitors below it. Each diffusion strip goes up to its net's track on metal2, each gate is strapped on metal1 to a via beside its guard, and the capacitor plates reach their tracks on metal4. The picture `doc/hvswitch.png` is made by `make pictures`.
+
+The sampling device sits alone in an isolated p-well, tied to BP by its guard ring, in a deep n-well whose n-well ring is tapped on VIN. XMOFF, XMBP and XMFOLLOW share a second deep n-well, whose ring and guards are all on BP. The two deep n-wells are 6.8 µm apart. The g5v0d10v5 PMOS devices sit in n-wells on top and on pump, and the 1.8 V PMOS devices in one n-well on VDD. The gate resistor is the generator's snake of twelve segments of 13.56 µm, which Magic extracts as 159.99 µm. The schematic now names it `sky130_fd_pr__res_high_po_0p35` with l = 160, which is the same model under the name that Magic extracts. The estimated wire loads CWTOP, CWBOTTOM and CWGATE are gone from `circuits/hvswitch.sp`, because the extracted netlist carries the real wiring.
+
+BP is the top track, on the edge that faces the array, and Cb lies at the far edge. To check the X coupling, both cells were placed in a scratch cell that is not kept, with the switch 3 µm under the array's BP bus and joined to it on metal3, and the flattened pair was extracted in Magic. The nearest X metal is then about 27 µm from the gate, top and bottom nets, with the array's twelve bus lines between them. That is beyond Magic's 8 µm coupling halo, so the extraction gives no capacitance from X to these nets, against the 0.5 fF that the architecture allows. X keeps the 114 fF to BP that the array alone has.
+
+| Figure | hvswitch | Source | Command |
+|---|---|---|---|
+| DRC errors, Magic's full rules | 0 | layout | `make layout` |
+| LVS, netgen | match | extracted | `make layout` |
+| Extraction of the flattened cell | 0.2 s | extracted | `make layout` |
+| Extraction and match in signoff | 4.3 s | extracted | `time signoff extract signoff/core.toml hvswitch` |
+| DRC (KLayout and Magic), LVS and extraction in signoff | pass | extracted | `signoff run signoff/core.toml` |
+| Area | 18,476 µm² | layout | `signoff run signoff/core.toml` |
+| Wiring capacitance of the gate net | 46.6 fF | extracted | `make layout`, `build/layout/hvswitch.spice` |
+
+The switch_on bench powers up with the clock running through the kit's clock buffers, drives TRACK through a buf_2 as the controller's lines are, holds 8.19 V on the pin through 50 Ω, and loads BP with the extracted array's sampling side and an 82 kΩ test load of about 100 µA. The on-resistance is the mean drop from the pin to BP over one clock period at the end of the second tracking window, divided by the load current. The well junctions of `hvswitch_wells` sit beside the switch.
+
+| Row (signoff/core.toml) | Limit | tt | ss | ff | Source | Command |
+|---|---|---|---|---|---|---|
+| Sampling switch on-resistance, 8.19 V on the pin | 300 Ω | 113.4 Ω | 139.7 Ω | 115.1 Ω | extracted | `signoff sim signoff/core.toml switch_on --corner tt` |
+
+In the same runs the gate stands 1.40 V above BP at ss, 1.60 V at tt and 1.76 V at ff at the end of the window. BP rises at most 0.08 V/ns at ss, 0.12 V/ns at tt and 0.16 V/ns at ff (over any 1 ns), and reaches 8.0 V 159 ns after TRACK rises at ss, 101 ns at tt and 72 ns at ff. The bottom plate dips to -0.07 V at ss and -0.10 V at tt when the switch turns on.
+
+The size reason of XMGATELOW claimed that it sinks the BP charge through the diode in 3 to 12 ns, and the design review estimated about 50 ns. The switch_off bench measures it on the extracted switch, with the extracted hold pair and array as load, X floating and HOLD rising at R5. It has no row. BP falls from 8.19 V to 2 V in the times below after TRACK falls at F4, and the diode then leaves it near one threshold above ground until HOLD grounds it. The device needs no resizing, because it finishes well inside the 31 ns before R5 and the hold settling row already starts from full scale. The size reason now gives the measured range.
+
+| Figure | tt | ss | ff | Source | Command |
+|---|---|---|---|---|---|
+| From TRACK falling to BP at 2 V | 8.6 ns | 13.3 ns | 6.5 ns | extracted | `signoff sim signoff/core.toml switch_off --corner tt` |
+| BP at R5 | 0.57 V | 0.69 V | 0.42 V | extracted | the same |
+
+The convert bench at tt on the extracted carray, holdcal and hvswitch, with the other blocks as schematics, reads codes 975, 25, 738, 263 and 500 for 7.8, 0.2, 5.9, 2.1 and 4.0 V, a total error of 0.5 LSB, a calibration shift of 1 LSB and 61.6 uA (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0`). The supply current was 54.7 uA with the schematic switch. The same command also runs the two rows that set 1.62 V, and 105 C with 1.62 V, at tt, and both read 0.5 LSB at 52.5 uA. The three runs went side by side and took 11.5 to 12.5 minutes each. The tt run alone, rerun in ngspice on the deck that signoff saved, took 9 min 46 s (8 min 38 s of CPU) at a load near 3, against 9 min 41 s (8 min 39 s of CPU) for the same command before the switch was drawn.
+
+Two faults are planted in `signoff/core.toml`, and `signoff run signoff/core.toml` catches both (SIGNOFF PASS in 3 min 20 s with `-j 2`, 5 min 8 s with `-j 1`). The figures below are those of the faulty copies.
+
+| Fault | Patch | Caught by | tt | ss | ff |
+|---|---|---|---|---|---|
+| Bottom-plate joins of the sampling group drawn across the whole plate, under the X line | `tests/faults/sampling_joins_under_x.patch` | array_ratio (+0.019, +0.015, +0.023 % without it) | -2.02 % | -1.69 % | -2.43 % |
+| Sampling device's body on VSS, in the circuit and its drawing alike | `tests/faults/sampling_body_on_vss.patch` | switch_on_resistance | 24,953 Ω | 93,546 Ω | 805 Ω |
+
+Both slips pass DRC and LVS. A slip in `circuits/hvswitch.sp` alone would not reach the row, because signoff simulates the extracted netlist even where LVS fails, and LVS catches it there.
+
+## Switch start at ss and -40 C on the drawn cell
+
+On the first extracted switch, BP reached only 5.2 V by the end of the tracking window at ss, so the on-resistance read 46.7 kΩ (`signoff sim signoff/core.toml switch_on --corner ss`, extracted), against 119 Ω for the schematic (`--schematic`). At turn-on the gate takes its first charge from Cb while the bottom plate still floats, so both plates sag until the bottom plate's junctions clamp it near -0.5 V. The top plate is then at 1.09 V, which leaves the lift device at its threshold at ss and -40 C, and the gate rose to only 0.3 V in 110 ns. The schematic had the same sag and started about 50 ns sooner, so the drawn cell's parasitics only tipped it over. With the lift device widened to 16 µm in a copy of the extracted netlist, BP still reached only 5.8 V. The fix is XMSTARTBOTTOM, which holds the bottom plate at BP through start_mid from the start phase on, as the lift node already is. The plates no longer sag, and the on-resistance reads 139.7 Ω at ss.
+
+## Cells of an earlier run drawn over
+
+`load` reads a cell that an earlier run of `make layout` left in `build/layout`, so new paint landed on the old drawing, and a changed script kept DRC errors that it no longer made. `layout/core.tcl` now deletes the earlier cells before it draws.
+
+## Generator output that needed more metal
+
+The snake resistor from the kit's generator has no metal on its heads, so the script contacts them itself. The lower gate contacts of the 1.8 V devices are under the minimum metal1 area, and are widened. Each via1 needs 0.03 µm more metal1 and metal2 than its own contact in one direction, and each via2 0.045 µm more metal2, as Magic's full rules report.
