@@ -148,7 +148,7 @@ The size reason of XMGATELOW claimed that it sinks the BP charge through the dio
 | From TRACK falling to BP at 2 V | 8.6 ns | 13.3 ns | 6.5 ns | extracted | `signoff sim signoff/core.toml switch_off --corner tt` |
 | BP at R5 | 0.57 V | 0.69 V | 0.42 V | extracted | the same |
 
-The convert bench at tt on the extracted carray, holdcal and hvswitch, with the other blocks as schematics, reads codes 975, 25, 738, 263 and 500 for 7.8, 0.2, 5.9, 2.1 and 4.0 V, a total error of 0.5 LSB, a calibration shift of 1 LSB and 61.6 uA (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0`). The supply current was 54.7 uA with the schematic switch. The same command also runs the two rows that set 1.62 V, and 105 C with 1.62 V, at tt, and both read 0.5 LSB at 52.5 uA. The three runs went side by side and took 11.5 to 12.5 minutes each. The tt run alone, rerun in ngspice on the deck that signoff saved, took 9 min 46 s (8 min 38 s of CPU) at a load near 3, against 9 min 41 s (8 min 39 s of CPU) for the same command before the switch was drawn.
+The convert bench at tt on the extracted carray, holdcal and hvswitch, with the other blocks as schematics, reads codes 975, 25, 738, 263 and 500 for 7.8, 0.2, 5.9, 2.1 and 4.0 V, a total error of 0.5 LSB, a calibration shift of 1 LSB and 61.6 uA (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0`). The supply current was 54.7 uA with the schematic switch. The same command also runs the two rows that set 1.62 V, and 105 C with 1.62 V, at tt, and both read 0.5 LSB at 52.5 uA. The three runs went side by side and took 11.5 to 12.5 minutes each. The tt run alone, rerun in ngspice on the deck that signoff saved, took 9 min 46 s (8 min 38 s of CPU) at a load near 3, against 9 min 41 s (8 min 39 s of CPU) for the same command before the switch was drawn. `make sim` at tt, on the schematics with the switch's wire loads gone and XMSTARTBOTTOM in, reads the same codes at 54.6 uA, and its ngspice run took 322 s.
 
 Two faults are planted in `signoff/core.toml`, and `signoff run signoff/core.toml` catches both (SIGNOFF PASS in 3 min 20 s with `-j 2`, 5 min 8 s with `-j 1`). The figures below are those of the faulty copies.
 
