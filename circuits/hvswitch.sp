@@ -8,8 +8,6 @@ XMS VIN gate BP BP sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 
 
 * Boost capacitor
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 w=34 l=34 m=2 mult=2 $ 4.7 pF, about 40 times the gate node
-CWTOP top VSS 10f $ wire estimate
-CWBOTTOM bottom VSS 40f $ wire estimate, met3 bottom plate over field
 
 * Top-plate charge
 XMCHARGE top boost VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.2 ps=16.2 $ refills Cb within the hold time from a weak 2 VDD gate
@@ -20,8 +18,7 @@ XMBOTTOM bottom off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 
 * Top plate to gate
 XMLIFT feed lift top top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only carries the gate current that the resistor allows
 XMCLAMP top top lift top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the lift node under the top plate while the plates fall
-XRGATE feed gate VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ about 150 kohm, BP rises under 0.2 V/ns at ff
-CWGATE gate VSS 20f $ wire estimate, gate net to the sampling device
+XRGATE feed gate VSS sky130_fd_pr__res_high_po_0p35 l=160 $ about 150 kohm, BP rises under 0.2 V/ns at ff
 
 * Devices in the BP well
 * The turn-off device, the bottom-plate switch and the lift follower share a p-well on BP over a deep n-well on BP,
@@ -36,12 +33,15 @@ XMOFF BP BP gate BP sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 
 
 * Gate pull-down stack
 XMGATEHIGH gate VDD gate_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.2 ps=16.2 $ splits VIN + VDD with the lower device
-XMGATELOW gate_mid off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sinks the BP charge through the diode in 3 to 12 ns, no faster, to spare the DAC drivers
+XMGATELOW gate_mid off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ with the diode, takes BP from 8.19 V to 2 V in 6 to 13 ns after F4, no faster, to spare the DAC drivers
 
 * Start of the boost
-* Both devices meet at start_mid, so neither gate sees more than VDD when lift and BP are high.
+* The devices meet at start_mid, so no gate sees more than VDD when lift, the bottom plate and BP are high.
+* The bottom plate is held at BP from the start phase on, because otherwise the gate charges from the
+* floating plates, which sag 0.5 V onto the bottom plate's junctions and starve the lift device at ss and -40 C.
 XMSTARTLIFT lift start start_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, lift is a gate node
 XMSTARTBP BP start start_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its partner
+XMSTARTBOTTOM bottom start start_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the gate's first charge, tens of fC in a few ns
 
 * Lift release
 XMRELEASE lift boost VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, lift is a gate node
