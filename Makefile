@@ -26,6 +26,10 @@ test: rtl
 	cat signoff/pending; \
 	tclsh tests/run.tcl $$passed $$failed
 
+# Frontend bench stimulus, checked against its generator by the script tests
+benches/frontend_codes.inc: scripts/stimulus.tcl
+	tclsh scripts/stimulus.tcl $@
+
 # Parts not built yet, listed in signoff/pending
 layout model flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
