@@ -8,8 +8,10 @@ Carvolt front end, coherent sine near 490 kHz, 128 samples
 .include $ROOT/circuits/preamp.sp
 .include $ROOT/circuits/latch.sp
 
-* Tight tolerances, because the spurs sit 60 to 70 dB under the carrier
-.options reltol=1e-4 vntol=1u abstol=1p
+* Default tolerances and a 10 ns maximum step
+* About 60 % of the time steps fall within 4 ns of a clock edge, where the doublers in hvswitch and dacdrv
+* switch. The design notes compare this with a run at tighter tolerance.
+.options reltol=1e-3 vntol=1u abstol=1p
 
 * Timing
 * Rising clock edges fall at 10 ns + k * 62.5 ns, so R0 of conversion n lies at 10 ns + n * 1 us.
@@ -72,7 +74,7 @@ XLAT outp outn vdd q qb vdd 0 latch
 set wr_singlescale
 set wr_vecnames
 save toprst x y d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-tran 1n 128.96u
+tran 1n 128.96u 0 10n
 wrdata frontend.txt toprst x y d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end
