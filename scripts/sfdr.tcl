@@ -7,14 +7,16 @@ namespace eval sfdr {
     variable lead 2e-9
     variable units 1220
     variable vref 1.2
-    variable residue_limit 10
+    variable residue_limit 16
     variable residues {}
 }
 
 # Read each sample as the DAC code plus the residue, just before TOPRST rises at R15
 # The residue Y - X counts in LSB at X, that is VREF over the units of capacitance on X
-# (1,174 array units and about 46 of wire, preamp gate and switch junction at tt, 1 % apart
-# at ss and ff). Too large a residue means X was read away from where the comparator decides.
+# (1,174 array units and about 46 of wire, preamp gate and switch junction at tt, within 1 %
+# at ss and ff). A larger residue than the limit means X was read away from where the comparator
+# decides. Within 16 LSB the preamp's 2 % change of capacitance over 1 V moves a sample by less
+# than 0.01 LSB.
 proc sfdr::samples {path} {
     variable samples
     variable lead

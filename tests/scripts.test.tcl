@@ -182,8 +182,8 @@ puts "sfdr: bad input"
 check_fails "missing file" {sfdr::samples [file join $work absent.txt]}
 write_frontend $path [lrange [sine {2 -60.0}] 0 126]
 check_fails "127 samples" {sfdr::samples $path}
-write_frontend $path [sine {2 -60.0}] 32
-check_fails "residue of 16 LSB" {sfdr::samples $path}
+write_frontend $path [sine {2 -60.0}] 48
+check_fails "residue of 24 LSB" {sfdr::samples $path}
 write_frontend $path [sine {2 -60.0}] 8 {middle 40}
 check_fails "DAC input between the logic levels" {sfdr::samples $path}
 set channel [open [file join $work garbled.txt] w]
