@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation, and again later from the plan and the specification alone. Each
 finding below gives its failing case, its severity, the fix or the reason for
 none, and the bench or test that covers it. Findings R1 to R9 come from the
-first review and S1 from the second.
+first review, S1 from the second and D1 from the review of the built
+converter.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,8 @@ first review and S1 from the second.
      - serious
      - The reset switch is under 0.6 kOhm at ss and -40 C near VREF. It is now
        a boosted thick-oxide NMOS (see S1).
-     - frontend bench, row ``sfdr``, at ss, open (52.5 dB at tt)
+     - frontend bench, row ``sfdr``, at ss, 90.1 dB on the schematic, open
+       until the switch and capacitors are extracted
    * - R3
      - After a 7.8 V conversion the reset switch cannot return 12.8 pC before
        R4, so a following 0.2 V sample reads about 7 LSB high. Ascending levels
@@ -91,3 +93,15 @@ first review and S1 from the second.
        same NMOS leaks under 0.1 nA at ff and 105 C.
      - convert run at ff, 1.62 V and 105 C (``make sim CORNER=ff VDD=1.62
        TEMP=105``), five levels within 0.5 LSB on the schematic
+   * - D1
+     - The frontend bench held the DAC at its reset code, so X sat up to 1 V
+       below VREF when it was read, where the preamp's input capacitance
+       changes by about 2 %. The bench read 52.6 dB at tt, on a voltage that
+       the converter never decides on.
+     - serious
+     - The bench drives each sample's code on D9..D0 through the kit buffers
+       and dacdrv from R5 to R15, reads the residue Y - X before R15, and
+       takes each sample as the code plus the scaled residue.
+     - frontend bench, row ``sfdr``, 86.2, 90.1 and 88.6 dB at tt, ss and ff
+       on the schematic, and 60.9 dB in a recorded run on a scratch copy with
+       a 1 um sampling device

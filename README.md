@@ -20,7 +20,7 @@ All figures below come from the schematic (first-cut transistor circuits with ju
 | Total error at typical | within 1.5 LSB | 0.5 LSB | tt | met |
 | Total error, mismatch | within 3 LSB | 0.5 to 1.0 LSB in seven samples, sample 5 stops | 8 samples at tt | open |
 | Supply current at 1 MS/s | 300 uA | 54.6 uA (the controller in d_cosim draws none) | tt | met |
-| Front-end SFDR | at least 62 dB | 52.6 dB at tt (second harmonic near -52.5 dBc), 56.1 dB at ss, 48.9 dB at ff | tt, ss, ff | open |
+| Front-end SFDR | at least 62 dB | 86.2 dB at tt, 90.1 dB at ss, 88.6 dB at ff on the schematic, no extracted switch and capacitors yet | tt, ss, ff | open |
 | g5v0d10v5 gate stress | 5.5 V | 4.36 V | ff, -40 and 105 C | met |
 | g5v0d10v5 drain stress | 10.5 V | 8.67 V | ff, -40 and 105 C | met |
 | 1.8 V device stress (project row) | 1.98 V | 2.25 V | ff, -40 and 105 C | open |
@@ -30,11 +30,11 @@ All figures below come from the schematic (first-cut transistor circuits with ju
 | SNDR, model | at least 55 dB | no model yet | | open |
 | Model agreement | 1 LSB | no model yet | | open |
 
-The SFDR figures come from the frontend bench in a `.ci/run` on a clean clone.
+The SFDR figures come from `signoff sim signoff/carvolt.toml frontend --corner CORNER --samples 0`. The frontend bench puts each sample's code on the DAC and reads the residue at X before R15, where the converter decides (see the design notes).
 
 `make sim CORNER=ff VDD=1.62 TEMP=105` reads all five levels within 0.5 LSB at 47.2 uA, with the reset switches boosted (see the design review, finding S1).
 
-The convert bench takes 4.5 minutes of one core at tt. The frontend bench takes about 22 minutes of one core at tt and more than 25 minutes at ff, so the whole `.ci/run` took 34 minutes on 8 cores, more than the 30 minutes it aims at.
+The convert bench takes 4.5 minutes of one core at tt. The frontend bench takes 8 to 10.5 minutes of one core at tt, and 12 at ff and 14 at ss while the machine was busy (`signoff sim`). The whole `.ci/run` took 34 minutes on 8 cores with the earlier frontend bench of 22 to 25 minutes, and has not been timed since.
 
 ## Blocks
 

@@ -60,6 +60,58 @@ Every d_cosim output reads 0 before the first Verilog event, and an rst_n that i
 
 At ff the convert bench stops at the start of its transient with "Too many iterations without convergence", and mismatch sample 5 stops with "Timestep too small" 1 ns after R15 of the sixth conversion, where many controller outputs switch together (signoff run on signoff/carvolt.toml). The cause is not found yet. Gear integration with a 1 TOhm shunt on every node let the ff run start in a 50 ns test, but the nominal tt run then stopped at the same instant as sample 5, so it was not kept. Both rows are open in the pending list.
 
-## Front-end SFDR under 62 dB
+## Front-end SFDR read away from the decision point
 
-The frontend bench reads 52.6 dB at tt, 56.1 dB at ss and 48.9 dB at ff, with the second harmonic near -52.5 dBc at tt (signoff run on signoff/carvolt.toml). In this bench X swings by up to 1 V below VREF and stays there, while in a conversion the search brings X back to VREF. The preamp's input capacitance changes over that swing, which is the suspected cause. It has not been confirmed, and no fix is made yet.
+The first frontend bench held the DAC at its reset code and read Y - X 200 ns after R5. X then sat up to 1 V below VREF, where the preamp's input pair turns off and the capacitance on X changes by about 2 %. That bench read 52.6 dB at tt, 56.1 dB at ss and 48.9 dB at ff, with the second harmonic near -52.5 dBc and the third near -57.4 dBc at tt (signoff run on signoff/carvolt.toml, schematic). The converter never decides there, because the search brings X back to VREF before each decision.
+
+The bench now drives D9..D0, through kit buf_2 cells and dacdrv, with the code that the input sine at R4 should give, from R5 to R15 of each conversion. X then settles within 3 LSB of Y. The script takes each sample as the code plus the residue Y - X, read 2 ns before R15 and scaled by the 1,220 units of capacitance on X (1,174 array units and the wire, preamp gate and switch junction, measured in a short testbench of the front end that stepped B5 and B4 with X floating, 1,221 at tt and within 1 % of it at ss and ff). The codes come from `tclsh scripts/stimulus.tcl benches/frontend_codes.inc`, and the script tests check that the committed file matches its generator. With the same circuits the bench reads as follows (`signoff sim signoff/carvolt.toml frontend --corner CORNER --samples 0`, schematic).
+
+| Corner | SFDR | Largest spur | Residue | CPU time |
+|---|---|---|---|---|
+| tt | 86.2 dB | second harmonic | -2.2 to +2.0 LSB | 481 to 630 s |
+| ss | 90.1 dB | second harmonic | -2.8 to +2.5 LSB | 856 s |
+| ff | 88.6 dB | second harmonic | -1.7 to +2.0 LSB | 710 s |
+
+The CPU times include the post script (4 s). Other simulations shared the machine, and the two figures at tt come from two runs under lighter and heavier load.
+
+## Frontend bench run time
+
+The first frontend bench took 22 to 25 minutes of one core at tt. Over 10 us at tt it took 2,014 time steps per microsecond, because `tran 1n` also sets a 1 ns maximum step and the tolerance was reltol=1e-4. About half of the steps fell within 4 ns after a clock edge. CLK drives the doublers in hvswitch and dacdrv at every edge, and each corner of a pulse source restarts the integration at a tenth of the previous step, so every clock edge costs about 12 steps. Most of the other half came from the 1 ns maximum step.
+
+The bench now runs at the default tolerances (reltol=1e-3) with a 10 ns maximum step, warms up for one conversion instead of three, and saves only the 13 vectors that the script reads. It takes 610 steps per microsecond, 60 % of them at clock edges, and 481 to 630 s of one core at tt in `signoff sim`, depending on how busy the machine was. The DAC codes first came from behavioural sources that computed them from time alone, which cost 60 % more per iteration than the PWL sources of the generated file, so they were not kept.
+
+## Frontend bench tolerance
+
+The bench's own settings were compared with reltol=3e-4 and a 1 ns maximum step, once on the front end as designed and once on a scratch copy with a slowed switch (next note). Both runs are `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0` on the schematic.
+
+| Front end | reltol=1e-3, 10 ns step | reltol=3e-4, 1 ns step |
+|---|---|---|
+| as designed | 86.2 dB | 89.1 dB |
+| sampling device 1 um wide | 60.9 dB | 61.1 dB |
+
+Where the front end's distortion sets the figure, the two settings agree within 0.3 dB. On the front end as designed both read a numerical floor instead: the bench's own settings put the second harmonic at -86.2 dBc and the third at -95.2 dBc, the tighter run at -89.1 and -104.3 dBc. That floor lies 18 dB under the 68 dB aimed at on the schematic to leave margin for extraction. Runs at reltol=1e-4 stop at R15 (see the note on that edge).
+
+## Frontend bench on a slowed switch
+
+A scratch copy of the project had its sampling device (XMS in hvswitch) cut from 40 um in four fingers to 1 um in one finger, about 40 times the on-resistance. There `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0` read 60.9 dB (second harmonic -60.9 dBc, third -68.6 dBc), and the row failed. This run is recorded here and is not part of CI. Its residue reached 13.2 LSB, because the slow switch delays every sample, and the first try stopped in the script. The script's limit on the residue was raised from 10 to 16 LSB, where the preamp's change of capacitance still moves a sample by less than 0.01 LSB. A 4 um device read 74.9 dB in the same way. A gate resistor five times larger (XRGATE, 800 um long) stopped at R15 of conversion 25 with the fault described in the next note.
+
+## Frontend bench stops at R15 at tighter tolerance
+
+With codes on the DAC, the bench crosses the R15 edge as a conversion does. The set bottom plates fall while the reset gate is still rising, so X falls to about 0.40 V and BP, through Cs, goes below ground. Over the 128 conversions BP reaches -0.475 V at tt, -0.445 V at ss and -0.456 V at ff (copies of the bench that also wrote BP, run with its own settings). This is finding D3 of the design review, and it is past the -0.3 V that the project holds BP to.
+
+At reltol=1e-4 ngspice stops at R15 of conversion 4 with "Timestep too small" on node vin, with a 1 ns or a 10 ns maximum step, as BP reaches -0.27 V. There the perimeter term of the BP deep n-well diode (XDEEPB in hvswitch) stalls, as the note on the well diodes describes. In the last picoseconds the fastest nodes are the reset gate and its level shifter, the falling bottom plates with X, and the internal body nodes of the g5v0d10v5 PMOS devices on BOOST in dacdrv, much as in finding D6. The bench's own settings pass at tt, ss and ff. The fix belongs with D3 (BP and the bottom plates above -0.3 V at R15) and D4 (the well junctions in a parasitic subcircuit).
+
+## What limits the front end
+
+Each sample was split into the terms below, from copies of the frontend bench that also wrote BP, VIN and X, run in ngspice directly with the models of each corner and the bench's own settings on the schematic. Their SFDR equals that of the bench. The split was computed once from those waveforms and is not kept in the project. BP - VIN is read 1 ns after R4 and X - Y 1 ns before R4. The injection is the step of X - Y across R4, less the share that the motion of BP couples through Cs, and the DAC settling is the change of the residue over the last 300 ns before R15. Each entry is the largest of the second to fifth harmonics of that term, in dBc.
+
+| Term | tt | ss | ff |
+|---|---|---|---|
+| switch on-resistance (BP - VIN) | -93.7 | -87.8 | -83.0 |
+| pin drop across the 50 Ohm source | -99.6 | -114.3 | -89.9 |
+| X reset switch carrying the sampling current (X - Y before R4) | -112.4 | -104.1 | -117.9 |
+| charge injection at R4 | -92.1 | -94.3 | -94.9 |
+| DAC settling before R15 | -98.3 | -97.0 | -99.4 |
+| whole sample | -86.2 | -90.1 | -88.6 |
+
+The terms are not independent, so they need not add up to the whole, and at tt the whole lies near the bench's numerical floor (see the note on its tolerance). The preamp's share was taken from a copy at tt with the preamp and latch replaced by 0.2 pF on X and on Y, a diagnostic only, which read 87.0 dB against 86.2 dB with them. No term comes within 15 dB of the 68 dB aim, so no circuit was changed. The largest are the sampling switch at ff and ss and the charge injection at R4. Extraction will add capacitance from X to BP and to the switch gate, which the architecture keeps under 0.5 fF, and these cells are not drawn yet.
