@@ -128,7 +128,7 @@ proc sfdr::harmonics {values carrier} {
     return $levels
 }
 
-# Print the figure, with the harmonics and the largest residue for diagnosis
+# Print the figure, with the harmonics and the range of the residue for diagnosis
 proc sfdr::report {path} {
     variable samples
     set values [sfdr::samples $path]
