@@ -45,6 +45,10 @@ test: rtl layout
 	cat signoff/pending; \
 	tclsh tests/run.tcl $$passed $$failed
 
+# Frontend bench stimulus, checked against its generator by the script tests
+benches/frontend_codes.inc: scripts/frontend_codes.tcl
+	tclsh scripts/frontend_codes.tcl $@
+
 # Parts not built yet, listed in signoff/pending
 model flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -20,7 +20,7 @@ All figures below come from the schematic (first-cut transistor circuits with ju
 | Total error at typical | within 1.5 LSB | 0.5 LSB | tt | met |
 | Total error, mismatch | within 3 LSB | 0.5 to 1.0 LSB in seven samples, sample 5 stops | 8 samples at tt | open |
 | Supply current at 1 MS/s | 300 uA | 54.6 uA (the controller in d_cosim draws none) | tt | met |
-| Front-end SFDR | at least 62 dB | 52.6 dB at tt (second harmonic near -52.5 dBc), 56.1 dB at ss, 48.9 dB at ff | tt, ss, ff | open |
+| Front-end SFDR | at least 62 dB | 86.2 dB at tt, 90.1 dB at ss, 88.6 dB at ff on the schematic, no extracted switch and capacitors yet | tt, ss, ff | open |
 | g5v0d10v5 gate stress, gate to channel and body | 5.5 V | 4.48 V (level shifter in dacdrv) | ff, -40 and 105 C | met |
 | g5v0d10v5 drain stress | 10.5 V | 8.81 V (upper device of the switch's gate pull-down) | ff, -40 and 105 C | met |
 | 1.8 V device stress (project row) | 1.98 V | 2.44 V (kit or2b latch clock gate) | ff, -40 and 105 C | open |
@@ -31,7 +31,7 @@ All figures below come from the schematic (first-cut transistor circuits with ju
 | SNDR, model | at least 55 dB | no model yet | | open |
 | Model agreement | 1 LSB | no model yet | | open |
 
-The SFDR figures come from the frontend bench in a `.ci/run` on a clean clone.
+The SFDR figures come from `signoff sim signoff/carvolt.toml frontend --corner CORNER --samples 0`. The frontend bench puts each sample's code on the DAC and reads the residue at X before R15, where the converter decides (see the design notes).
 
 The stress rows come from `signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, after the change to the DAC predrivers. The stress bench runs reset, one calibration and the input staircase with each level's code on the DAC lines and the latch clocked, and takes its device pairs from the netlist that ngspice expanded, so every transistor of the front end, the comparator and the control buffers is covered. It takes about 3 minutes of one core for each ff run. At ff the gate of a g5v0d10v5 device also sits up to 9.99 V below its drain with the device off. The drain rating covers that voltage, and the bench prints it beside gate_v. At tt the same bench reads 13.7 uA of pin current, above the 13 uA that the project row holds at ff (`signoff sim signoff/carvolt.toml stress --corner tt --at temp=27 --samples 0`).
 
