@@ -65,7 +65,7 @@ set wr_singlescale
 set wr_vecnames
 save vin_src done calibrating dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 i(VDD)
 + xdut.toprst xdut.compi xdut.d9 xdut.d8 xdut.d7 xdut.d6 xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.xdrv.resetg
-tran 1n 9800n
+tran 1n 9800n 0 10n
 
 * Supply current over the five conversions
 meas tran idd_avg avg i(VDD) from=4760n to=9760n

@@ -2,6 +2,7 @@ Carvolt front end, coherent sine near 490 kHz, 128 samples
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/hvswitch.sp
+.include $ROOT/circuits/hvswitch_wells.sp
 .include $ROOT/circuits/holdcal.sp
 .include $ROOT/circuits/carray.sp
 .include $ROOT/circuits/dacdrv.sp
@@ -62,6 +63,7 @@ XBD0 d0_src 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
 
 * Front end
 XSW vin bp track clki vdd 0 hvswitch
+XSWWELLS vin bp 0 hvswitch_wells
 XHC bp hold 0 0 holdcal
 XARR x bp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt carray
 XDRV x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 toprst clki vref vdd 0 dacdrv

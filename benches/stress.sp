@@ -72,7 +72,7 @@ XDRV x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 toprst c
 XPRE x y outp outn vdd 0 preamp
 
 * Comparator, clocked from F5 to F14 as in a conversion
-XLCLK clki latch_en 0 0 vdd vdd lclk sky130_fd_sc_hd__or2b_1
+XLCLK clki latch_en 0 0 vdd vdd lclk sky130_fd_sc_hd__nand2b_1
 XLAT outp outn lclk q qb vdd 0 latch
 XBCOMP q 0 0 vdd vdd comp sky130_fd_sc_hd__buf_1
 CWCOMP comp 0 5f $ wire estimate, to the logic bridge

@@ -34,7 +34,7 @@ XBTRACK TRACKL VSS VSS VDD VDD TRACK sky130_fd_sc_hd__buf_2
 XBCAL CALL VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
 
 * Latch clock, low only while enabled and CLK is low
-XLCLK CLKI LATCHENL VSS VSS VDD VDD LCLK sky130_fd_sc_hd__or2b_1
+XLCLK CLKI LATCHENL VSS VSS VDD VDD LCLK sky130_fd_sc_hd__nand2b_1
 
 * Output buffers
 XBO9 DOUTL9 VSS VSS VDD VDD DOUT9 sky130_fd_sc_hd__buf_1

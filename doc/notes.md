@@ -246,3 +246,27 @@ On the first extracted switch, BP reached only 5.2 V by the end of the tracking 
 ## Generator output that needed more metal
 
 The snake resistor from the kit's generator has no metal on its heads, so the script contacts them itself. The lower gate contacts of the 1.8 V devices are under the minimum metal1 area, and are widened. Each via1 needs 0.03 µm more metal1 and metal2 than its own contact in one direction, and each via2 0.045 µm more metal2, as Magic's full rules report.
+
+## Clock before reset release
+
+The X and Y reset switches take their gate from a doubler that only a running clock charges. With the clock starting at reset release (`make sim CORNER=ss VDD=1.62 TEMP=-40 CLOCK=release`, extracted carray and holdcal, schematic switch), the reset gate stood at 2.70 V at the first sampling instant, the first R4 after release, against 3.21 V with the clock running from power-up (`signoff sim signoff/carvolt.toml convert --corner ss --samples 0`). A DC sweep of the X reset switch at ss and -40 C gives 0.6 kOhm near VREF with 2.6 V on its gate, so the first calibration sample was taken with almost no margin. It read a raw code of 64 where the other three read 63, and the 0.2 V level then read 1.0 LSB high instead of within 0.5 LSB, because a quarter of the first sample's error enters the offset. At tt the same start gave 3.43 V and all five levels within 0.5 LSB (`make sim CLOCK=release`). The clock must therefore run for at least 0.5 us before RST_N rises, which the README states. The convert bench starts it at power-up, 0.72 us before release.
+
+## Mismatch sample stopped after R15
+
+Before the predriver change, mismatch sample 5 stopped with "Timestep too small" 1 ns after R15 of the sixth conversion, where BP and the groups held low were pulled about 0.5 V below ground. Its cause was not isolated. After the change, with the well junctions as capacitors and carray and holdcal extracted, all eight samples convert: total error 0.5 to 1.0 LSB and calibration code shifts of 0 to 2 LSB (`signoff sim signoff/carvolt.toml convert --corner tt --samples 8`, schematic switch).
+
+## Maximum time step of the convert bench
+
+The convert bench's transient was limited to a 1 ns step, the print step. With a 10 ns maximum step the run at tt took 304 s of CPU against 339 s and read the same raw codes, offset and five codes (the tt deck of the mismatch run above, run by hand twice with ngspice).
+
+## Overshoot on 1.8 V devices, three attempts
+
+The project holds every pair of terminals of every 1.8 V device to 1.98 V, the highest supply. With the pairs taken from the expanded netlist and the D3 fix in place, the stress bench read 2.461 V at ff and -40 C and 2.355 V at 105 C, across the inner PMOS of the kit's or2b cell that gates the latch clock (`signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, drawn core extracted). Some forty more devices lie between 2.15 and 2.36 V: the comparator's SR latch, the preamp outputs, the kit buffers and the inverters that drive the pump plates and the DAC groups. Each is a CMOS output that a fast input edge pushes past its rail through the gate-to-drain capacitance before the output turns, or the inner node of a stack that floats between two off devices. At 1.98 V any such overshoot exceeds the row, so the row is out of reach of a CMOS design at the highest supply. Three attempts were recorded, each in the same stress bench at ff.
+
+| Attempt | Worst pair at ff, -40 C | Kept |
+|---|---|---|
+| Kit standard cells from their own extracted layout, so the inner nodes of their stacks carry diffusion | 2.447 V, or2b inner PMOS | yes, their SPICE netlists carry no diffusion areas |
+| Latch clock gate built as nand2b (an NMOS stack) in place of or2b | 2.402 V, nand2b inner NMOS | yes |
+| Comparator SR latch with its pulsed inputs on the devices next to the outputs | 2.402 V, the latch's own pair from 2.36 V to 2.21 V | yes |
+
+The row stays open with its best figure, 2.40 V, and carries these attempts as out of reach. The convert bench still reads all five levels within 0.5 LSB at tt after the last two changes (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0`).
