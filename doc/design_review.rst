@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation, and again later from the plan and the specification alone. Each
 finding below gives its failing case, its severity, the fix or the reason for
 none, and the bench or test that covers it. Findings R1 to R9 come from the
-first review, S1 from the second and D1 from the review of the built
+first review, S1 from the second and D1 to D10 from the review of the built
 converter.
 
 .. list-table::
@@ -128,6 +128,48 @@ converter.
        conducts and take about 4 ns.
      - stress bench, rows ``stress_bp_low`` and ``stress_bottom_plate_low``
        at ff, -40 and 105 C, -0.096 V and -0.242 V on the schematic
+   * - D4
+     - The turn-off diode had no perimeter and the well junctions had token
+       areas with their capacitance on the perimeter term. Magic extracts no
+       p-well or deep n-well junction, and netgen compares a diode's area and
+       perimeter, so the drawn switch could not match such a schematic.
+     - serious
+     - The turn-off device is a diode-connected nfet_g5v0d10v5 in the BP
+       well (XMOFF). The well junctions sit beside the switch in
+       hvswitch_wells, which the top level and every bench that holds the
+       switch instance. They are capacitors, because the kit's junction
+       models stall the transient at 105 C (D6).
+     - ``make layout`` and signoff LVS of hvswitch, and every bench on the
+       extracted switch
+   * - D5
+     - The convert bench printed only the final error, so a correction that
+       subtracted nothing or had the wrong sign still passed with an offset
+       near 1 LSB.
+     - serious
+     - The bench reads each raw code at R15, prints the four calibration code
+       shifts and the applied offset, and fails when a code differs from
+       raw - round((S - 256)/4). Project rows hold the code shift to 15 LSB.
+     - convert bench, rows ``calibration_shift`` and
+       ``calibration_shift_mismatch``, and ``tests/scripts.test.tcl``
+   * - D6
+     - At ss, 1.62 V and 105 C a convert run with an 8.1 V first level made
+       no progress after the first normal sample.
+     - serious
+     - The stiff elements were the internal nodes that the series resistance
+       of the kit's well diode models adds. The well junctions became
+       capacitors that move the same charge as the kit's models from 0 to
+       8.19 V. The case is a row.
+     - convert bench, row ``total_error_slow_hot``, and the crossed corners
+       recorded in the design notes
+   * - D7
+     - The reset switches' gate comes from a doubler that only a running
+       clock charges, and the interface asked for no clock before release.
+     - minor
+     - The README asks for the clock at least 0.5 us before RST_N rises. With
+       the clock started at release the gate reached 2.70 V at the first
+       sampling instant at ss and -40 C, against the 2.6 V that the switch
+       needs for 0.6 kOhm, and the 0.2 V level read 1.0 LSB.
+     - ``make sim CLOCK=release`` at ss and tt, recorded in the design notes
    * - D8
      - The stress bench listed its device pairs by hand, so a device added to
        a block or brought by extraction was silently missed. The latch and
@@ -137,3 +179,20 @@ converter.
        measurement fails on a transistor of another kind, a node that was
        not saved or a garbled line.
      - ``tests/stress.test.tcl``, and the stress bench at ff
+   * - D9
+     - The size reasons of XMGATELOW (BP charge in 3 to 12 ns) and XMHOLD
+       (BP settled in a few ns) were off against the review's estimates.
+     - minor
+     - XMHOLD is 20 um in four fingers and settles BP from 8.19 V in 9.1 ns
+       at ss on the extracted cells. XMGATELOW keeps its size, and its reason
+       gives the measured turn-off, well inside the 31 ns before R5.
+     - ``signoff/core.toml``, row ``hold_settling``, and the ``switch_off``
+       bench
+   * - D10
+     - CI took 34 minutes on 8 cores against a 30-minute aim, with the
+       frontend bench as the long pole at 22 to 25 minutes of one core.
+     - minor
+     - The frontend bench steps at most 10 ns, saves only what its script
+       reads and warms up for one conversion. The convert bench steps at most
+       10 ns too.
+     - the CI time recorded in the README

@@ -58,7 +58,7 @@ The convert bench took 6.9 minutes of one core at tt, 5.6 at ss and 8.3 at ff in
 |---|---|---|---|
 | VIN | input | 0 to 8.19 V | the rail |
 | VREF | input | 1.2 V | its current is not counted as supply current |
-| CLK | input | 16 MHz | one conversion takes 16 cycles |
+| CLK | input | 16 MHz | one conversion takes 16 cycles. It must run for at least 0.5 us before RST_N rises, because the reset switches' gate is charged by a doubler on CLK |
 | RST_N | input | VDD logic | must be low from power-up, release starts calibration |
 | DOUT9..DOUT0 | output | VDD logic | corrected code, valid from R15 to the next R15 |
 | DONE | output | VDD logic | one cycle high when DOUT is new, not during calibration |
