@@ -11,7 +11,7 @@ VBP bp_src 0 dc 0 ac 0
 RBP bp_src bp 50
 
 * B9 to B0 and BT switch together
-XARR x bp dac dac dac dac dac dac dac dac dac dac dac carray
+XARR x bp dac dac dac dac dac dac dac dac dac dac dac 0 carray
 
 .control
 set wr_singlescale

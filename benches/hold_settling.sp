@@ -14,7 +14,7 @@ XBHOLD hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
 * Switch pair on the array, bottom plates at ground and CAL off
 XHC bp hold 0 0 holdcal
-XARR x bp 0 0 0 0 0 0 0 0 0 0 0 carray
+XARR x bp 0 0 0 0 0 0 0 0 0 0 0 0 carray
 
 * The switch has just left BP at full scale, and X floats at VREF since R4
 .ic v(bp)=8.19 v(x)={vref}

@@ -33,7 +33,7 @@ RIN vin_src vin 50
 XSW vin bp track clki vdd 0 hvswitch
 XSWWELLS vin bp 0 hvswitch_wells
 XHC bp hold 0 0 holdcal
-XARR x bp 0 0 0 0 0 0 0 0 0 0 0 carray
+XARR x bp 0 0 0 0 0 0 0 0 0 0 0 0 carray
 VREF vref 0 dc {vref}
 RX x vref 1meg
 

@@ -28,7 +28,7 @@ RIN vin_src vin 50
 * Switch, its wells and the array's sampling side, with X held through the reset switch's resistance
 XSW vin bp track clki vdd 0 hvswitch
 XSWWELLS vin bp 0 hvswitch_wells
-XARR x bp 0 0 0 0 0 0 0 0 0 0 0 carray
+XARR x bp 0 0 0 0 0 0 0 0 0 0 0 0 carray
 RX x vref 600
 
 * Test load of about 100 uA at full scale

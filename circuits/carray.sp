@@ -1,9 +1,11 @@
 * Sampling and DAC capacitor array
 
-.subckt carray X BP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT
+.subckt carray X BP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT VSS
 
 * Unit cell is cap_mim_m3_1 2 um x 2 um (9.2 fF, 0.22 % sigma). Top plates (c0) are X.
 * Every group sets mult equal to m, so that its mismatch draw has the group's sigma.
+* VSS ties the substrate under the array through a tap ring and reaches no device. In the extracted
+* netlist it takes every wire's capacitance to the substrate.
 
 * Sampling capacitor
 XCS X BP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=150 mult=150 $ 150 units set the 8.192 V full scale from a 1.2 V reference

@@ -54,7 +54,7 @@ XBCALIB CALIBRATINGL VSS VSS VDD VDD CALIBRATING sky130_fd_sc_hd__buf_1
 XSW VIN BP TRACK CLKI VDD VSS hvswitch
 XSWWELLS VIN BP VSS hvswitch_wells
 XHC BP HOLD CAL VSS holdcal
-XARR X BP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT carray
+XARR X BP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT VSS carray
 XDRV X Y B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 TOPRST CLKI VREF VDD VSS dacdrv
 XPRE X Y OUTP OUTN VDD VSS preamp
 XLAT OUTP OUTN LCLK Q QB VDD VSS latch

@@ -32,6 +32,23 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent $x $y
 }
 
+# Draw a tap ring on m1 along a centre-line box
+proc tap_ring {diffusion contact x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $diffusion [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect $contact [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        rect viali [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $contact [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        rect viali [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+    }
+}
+
 # Capacitor array
 
 namespace eval carray {
@@ -189,11 +206,18 @@ proc carray::draw {} {
         }
     }
 
+    # Tie the substrate under the array to VSS with a tap ring
+    # Without it every wire's capacitance to the substrate lands on a floating node.
+    set ring [list [expr {$left - 1.5}] -1.0 [expr {$right + 1.5}] [expr {$top + 2.3}]]
+    tap_ring psubdiff psubdiffcont {*}$ring
+
     # Label the ports
     pin X metal4 $left $top [expr {$left + 0.8}] [expr {$top + 0.8}]
     foreach net {BP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT} {
         pin $net metal3 $left [expr {[bus $net] - 0.4}] [expr {$left + 0.8}] [expr {[bus $net] + 0.4}]
     }
+    lassign $ring x1 y1
+    pin VSS metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.115}]
     save $::build_dir/carray
 }
 
@@ -464,23 +488,6 @@ proc hvswitch::resistor {name kind w l nx left nets} {
         stub $head 0.635 $net
     }
     return [list [expr {$x - $half_width}] 0 [expr {$x + $half_width}] [expr {2 * $half_height}]]
-}
-
-# Draw a tap ring on m1 along a centre-line box
-proc hvswitch::tap_ring {diffusion contact x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $diffusion [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
-        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect $contact [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
-        rect viali [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $contact [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
-        rect viali [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
-    }
 }
 
 # Isolate a guard box in a deep n-well, with its n-well ring tapped on m1, and return the tap centre line
