@@ -6,8 +6,10 @@ Sampling switch turn-off from full scale
 .include $ROOT/circuits/holdcal.sp
 .include $ROOT/circuits/carray.sp
 
-* Supplies, ramped from zero
-VDD vdd 0 pwl(0 0 100n {vdd})
+* Supplies, ramped from zero, VDD through the resistance of its grid
+* With an ideal VDD source the time step collapsed at a clock edge of the switch's doubler.
+VDD vdd_src 0 pwl(0 0 100n {vdd})
+RDD vdd_src vdd 1
 
 * Clock from power-up through the clock buffers, rising edges at 10 ns + k * 62.5 ns
 VCLK clk_src 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)

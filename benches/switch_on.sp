@@ -5,8 +5,10 @@ Sampling switch on-resistance at full scale
 .include $ROOT/circuits/hvswitch_wells.sp
 .include $ROOT/circuits/carray.sp
 
-* Supplies, ramped from zero
-VDD vdd 0 pwl(0 0 100n {vdd})
+* Supplies, ramped from zero, VDD through the resistance of its grid
+* With an ideal VDD source the time step collapsed at a clock edge of the switch's doubler.
+VDD vdd_src 0 pwl(0 0 100n {vdd})
+RDD vdd_src vdd 1
 VREFS vref_src 0 pwl(0 0 100n {vref})
 RREF vref_src vref 10
 
