@@ -108,9 +108,22 @@ proc carray::y {r} {
     return [expr {20.0 + (32 - $r) * $pitch_y}]
 }
 
+# BP sits 2 um further down, away from B9, because the pin charges every fF on BP in each sample.
 proc carray::bus {net} {
     variable buses
-    return [expr {1.0 + (11 - [lsearch -exact $buses $net]) * 1.4}]
+    set y [expr {1.0 + (11 - [lsearch -exact $buses $net]) * 1.4}]
+    return [expr {$net eq "BP" ? $y - 2.0 : $y}]
+}
+
+# Return the span of the BP bus, from its first drop to its last
+proc carray::bp_span {} {
+    set drops {}
+    for {set c -1} {$c <= 37} {incr c} {
+        if {[net $c 32] eq "BP"} {
+            lappend drops [expr {[x $c] + 1.0}]
+        }
+    }
+    return [list [expr {[tcl::mathfunc::min {*}$drops] - 0.5}] [expr {[tcl::mathfunc::max {*}$drops] + 0.5}]]
 }
 
 # Run an m2 line from a via2 at one height to a via2 on a bus
@@ -168,8 +181,14 @@ proc carray::draw {} {
     }
 
     # Draw the bottom-plate buses under the ring
+    # BP is narrower and runs only between its own drops.
     foreach net $buses {
-        rect metal3 $left [expr {[bus $net] - 0.4}] $right [expr {[bus $net] + 0.4}]
+        if {$net eq "BP"} {
+            lassign [bp_span] from to
+            rect metal3 $from [expr {[bus BP] - 0.25}] $to [expr {[bus BP] + 0.25}]
+        } else {
+            rect metal3 $left [expr {[bus $net] - 0.4}] $right [expr {[bus $net] + 0.4}]
+        }
     }
 
     # Drop each column's lowest group from its ring unit to its bus
@@ -207,13 +226,15 @@ proc carray::draw {} {
     }
 
     # Tie the substrate under the array to VSS with a tap ring
-    # Without it every wire's capacitance to the substrate lands on a floating node.
-    set ring [list [expr {$left - 1.5}] -1.0 [expr {$right + 1.5}] [expr {$top + 2.3}]]
+    # Without it the wires' capacitance to the substrate lands on a node that no port reaches.
+    set ring [list [expr {$left - 1.5}] [expr {[bus BP] - 2.5}] [expr {$right + 1.5}] [expr {$top + 2.3}]]
     tap_ring psubdiff psubdiffcont {*}$ring
 
     # Label the ports
     pin X metal4 $left $top [expr {$left + 0.8}] [expr {$top + 0.8}]
-    foreach net {BP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT} {
+    set from [lindex [bp_span] 0]
+    pin BP metal3 $from [expr {[bus BP] - 0.25}] [expr {$from + 0.5}] [expr {[bus BP] + 0.25}]
+    foreach net {B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT} {
         pin $net metal3 $left [expr {[bus $net] - 0.4}] [expr {$left + 0.8}] [expr {[bus $net] + 0.4}]
     }
     lassign $ring x1 y1
@@ -307,11 +328,13 @@ namespace eval hvswitch {
         pfet_g5v0d10v5 {0.67 0.32 1.01}
     }
 
-    # Device groups in row order, each with its wells, the net of its guard rail and its devices
+    # Device groups in row order, each with its wells, the net of its guard rail, a net whose strips join
+    # above the device, and its devices
     # A transistor is name, kind, finger width, length, fingers, and drain, gate and source nets, its body being the rail.
     # The resistor is name, kind, width, length and segments of its snake, and the nets of its two heads.
+    # The sampling device's VIN strips join on metal3 just above it, so that no VIN stub climbs beside a BP stub.
     variable groups {
-        sampling {dnwell VIN rail BP devices {
+        sampling {dnwell VIN rail BP join VIN devices {
             XMS nfet_g5v0d10v5 10 0.5 4 {VIN gate BP}
         }}
         bpwell {dnwell BP rail BP devices {
@@ -429,7 +452,8 @@ proc hvswitch::stub {x from net} {
 
 # Place a transistor with its guard's lower left corner at a point on y = 0, and return its guard box
 # Each diffusion strip goes up to its net on m2, and the gate contacts are strapped on m1 to a via beside the guard.
-proc hvswitch::transistor {name kind w l nf left nets} {
+# The strips of the joined net stop at an m3 bar above the device, which one stub left of the guard takes up.
+proc hvswitch::transistor {name kind w l nf left nets {join ""}} {
     variable kinds
     lassign [dict get $kinds $kind] margin gate_offset extra
     lassign $nets drain gate source
@@ -445,11 +469,28 @@ proc hvswitch::transistor {name kind w l nf left nets} {
     # Take every diffusion strip up to its net
     set bottom [expr {$half_height - $w / 2.0}]
     set top [expr {$half_height + $w / 2.0}]
+    set bar [expr {$top + 1.45}]
+    set joined {}
     for {set k 0} {$k <= $nf} {incr k} {
         set strip [expr {$x + $pitch * ($k - $nf / 2.0)}]
+        set net [expr {$k % 2 ? $drain : $source}]
         rect metal1 [expr {$strip - 0.13}] $bottom [expr {$strip + 0.13}] $top
         rect via1 [expr {$strip - 0.13}] [expr {$bottom + 0.03}] [expr {$strip + 0.13}] [expr {$top - 0.03}]
-        stub $strip $bottom [expr {$k % 2 ? $drain : $source}]
+        if {$net eq $join} {
+            rect metal2 [expr {$strip - 0.14}] $bottom [expr {$strip + 0.14}] [expr {$bar + 0.19}]
+            rect via2 [expr {$strip - 0.14}] [expr {$bar - 0.14}] [expr {$strip + 0.14}] [expr {$bar + 0.14}]
+            lappend joined $strip
+        } else {
+            stub $strip $bottom $net
+        }
+    }
+
+    # Take the joined strips up in one stub, where a deep n-well's ring tap also climbs
+    if {[llength $joined] > 0} {
+        set side [expr {$left - 1.55}]
+        rect metal3 [expr {$side - 0.25}] [expr {$bar - 0.25}] [expr {[lindex $joined end] + 0.25}] [expr {$bar + 0.25}]
+        rect via2 [expr {$side - 0.14}] [expr {$bar - 0.14}] [expr {$side + 0.14}] [expr {$bar + 0.14}]
+        stub $side [expr {$bar - 0.19}] $join
     }
 
     # Strap the upper gate contacts out beside the guard
@@ -548,7 +589,8 @@ proc hvswitch::draw {} {
             if {[string match res_* $kind]} {
                 set box [resistor $name $kind $w $l $nf $cursor $nets]
             } else {
-                set box [transistor $name $kind $w $l $nf $cursor $nets]
+                set join [expr {[dict exists $setting join] ? [dict get $setting join] : ""}]
+                set box [transistor $name $kind $w $l $nf $cursor $nets $join]
             }
             lappend boxes $box
             set cursor [expr {[lindex $box 2] + 1.2}]
