@@ -9,11 +9,13 @@
 * of reverse bias. No junction here conducts while BP stays between -0.3 V and VIN, which the stress
 * bench holds.
 
+* Sizes are as drawn. A p-well is the area inside its n-well ring, and a deep n-well its own layer.
+
 * Sampling well
-CWELLS BP VIN 43f $ isolated p-well on BP in the deep n-well on VIN, 10 um x 15 um, 76 fF at zero bias
-CDEEPS VIN VSS 39f $ deep n-well on VIN to the substrate, 12 um x 17 um, 63 fF at zero bias
+CWELLS BP VIN 29.5f $ isolated p-well on BP in the deep n-well on VIN, 6.7 um x 14.13 um (94.7 um2, 41.7 um), 51.8 fF at zero bias
+CDEEPS VIN VSS 35.6f $ deep n-well on VIN to the substrate, 9.9 um x 17.33 um (171.6 um2, 54.5 um), 57.8 fF at zero bias
 
 * BP well
-CDEEPB BP VSS 28f $ deep n-well on BP to the substrate, 10 um x 12 um, 45 fF at zero bias
+CDEEPB BP VSS 34.5f $ deep n-well on BP to the substrate, 14.98 um x 11.33 um (169.7 um2, 52.6 um), 56.1 fF at zero bias
 
 .ends hvswitch_wells
