@@ -638,7 +638,8 @@ proc hvswitch::draw {} {
     foreach net $tracks {
         lassign $span($net) low high
         if {$net in $ports} {
-            set low 0.0
+            set low [expr {min($low, 0.0)}]
+            set high [expr {max($high, 0.0)}]
         }
         set y [track $net]
         rect metal3 [expr {$low - 0.25}] [expr {$y - 0.25}] [expr {$high + 0.25}] [expr {$y + 0.25}]
