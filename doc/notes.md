@@ -72,7 +72,7 @@ The frontend bench reads 52.6 dB at tt, 56.1 dB at ss and 48.9 dB at ff, with th
 
 `make layout` draws carray and holdcal in Magic from the kit's device generators (`layout/core.tcl`), writes `build/layout/CELL.gds`, and runs DRC, netgen LVS against `circuits/CELL.sp` and extraction. `signoff/carvolt.toml` then simulates both cells from their extracted netlists, and `signoff/core.toml` holds each alone. The pictures `doc/carray.png` and `doc/holdcal.png` are made by `make pictures` from the same layout.
 
-The array holds 37 columns of 32 places at a pitch of 5.06 um by 3.6 um, inside a ring of dummy units, and measures 196 um by 141 um with its buses. Each column holds one group, and the columns placed symmetrically about the middle column hold the same group, so a linear gradient in x and y cancels in B9, B8, B7, B6 and the sampling units. The last 22 sampling units are centred in the middle column. X enters from a bus above the top ring and runs down the middle of every column on m4, over nothing but the units' own plates and the gaps between them. The bottom plates are joined on m3 beside each unit's via, and leave downward on m2 to twelve m3 buses under the array. BP is the lowest bus, on the side where the switch will sit, about 140 um from the X bus. The hold and calibration devices each sit in their own guard ring, tied to VSS, with the kit generator's spacings.
+The array holds 37 columns of 32 places at a pitch of 5.06 um by 3.6 um, inside a ring of dummy units, and measures 196 um by 141 um with its buses. Each column holds one group, and the columns placed symmetrically about the middle column hold the same group, so a linear gradient in x and y cancels in B9, B8, B7, B6 and the sampling units. The last 22 sampling units are centred in the middle column. X enters from a bus above the top ring and runs down the middle of every column on m4, over nothing but the units' own plates and the gaps between them. The bottom plates are joined on m3 beside each unit's via, and leave downward on m2 to twelve m3 buses under the array. BP is the lowest bus, on the side where the switch will sit, about 140 um from the X bus, and runs only between its own drops. A p+ tap ring on metal1 around the array and its buses ties the substrate to the VSS port. The hold and calibration devices each sit in their own guard ring, tied to VSS, with the kit generator's spacings.
 
 | Figure | carray | holdcal | Source | Command |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The array holds 37 columns of 32 places at a pitch of 5.06 um by 3.6 um, inside 
 | Extraction of the flattened cell | 0.4 s | 0.01 s | extracted | `make layout` |
 | DRC (KLayout and Magic), LVS and extraction in signoff | pass | pass | extracted | `signoff run signoff/core.toml` |
 | Extraction and match in signoff | 4.2 s | | extracted | `time signoff extract signoff/core.toml carray` |
-| Area | 27,695 um2 | 84.5 um2 | layout | `signoff run signoff/core.toml` |
+| Area, with the tap ring | 29,421 um2 | 84.5 um2 | layout | `signoff run signoff/core.toml` |
 
 Magic adds 0.76 fF of X coupling to every active unit beyond its 9.25 fF MIM device (0.761 fF for the sampling units and 0.762 fF for B9 in `build/layout/carray.spice`). The 1,326 units extract in well under a second, so neither the ring nor the via arrays nor the MIM layer slow the extraction of this drawing.
 
@@ -140,7 +140,7 @@ The kit's or2b cell that gates the latch clock has a node between its two series
 
 ## Drawn switch
 
-`make layout` draws hvswitch as the third cell of `layout/core.tcl`, from the same kit generators, and `signoff/carvolt.toml` and `signoff/core.toml` simulate it from its extracted netlist. The devices stand in one row on their guard rails, with 31 metal3 tracks above the row, one for each net, and the MIM capacitors below it. Each diffusion strip goes up to its net's track on metal2, each gate is strapped on metal1 to a via beside its guard, and the capacitor plates reach their tracks on metal4. The picture `doc/hvswitch.png` is made by `make pictures`.
+`make layout` draws hvswitch as the third cell of `layout/core.tcl`, from the same kit generators, and `signoff/carvolt.toml` and `signoff/core.toml` simulate it from its extracted netlist. The devices stand in one row on their guard rails, with 31 metal3 tracks above the row, one for each net, and the MIM capacitors below it. Each diffusion strip goes up to its net's track on metal2 (the sampling device's VIN strips first join on a metal3 bar just above it), each gate is strapped on metal1 to a via beside its guard, and the capacitor plates reach their tracks on metal4. The picture `doc/hvswitch.png` is made by `make pictures`.
 
 The sampling device sits alone in an isolated p-well, tied to BP by its guard ring, in a deep n-well whose n-well ring is tapped on VIN. XMOFF, XMBP and XMFOLLOW share a second deep n-well, whose ring and guards are all on BP. The two deep n-wells are 6.8 µm apart. The g5v0d10v5 PMOS devices sit in n-wells on top and on pump, and the 1.8 V PMOS devices in one n-well on VDD. The gate resistor is the generator's snake of twelve segments of 13.56 µm, which Magic extracts as 159.99 µm. The schematic now names it `sky130_fd_pr__res_high_po_0p35` with l = 160, which is the same model under the name that Magic extracts. The estimated wire loads CWTOP, CWBOTTOM and CWGATE are gone from `circuits/hvswitch.sp`, because the extracted netlist carries the real wiring.
 
@@ -193,3 +193,80 @@ On the first extracted switch, BP reached only 5.2 V by the end of the tracking 
 ## Generator output that needed more metal
 
 The snake resistor from the kit's generator has no metal on its heads, so the script contacts them itself. The lower gate contacts of the 1.8 V devices are under the minimum metal1 area, and are widened. Each via1 needs 0.03 µm more metal1 and metal2 than its own contact in one direction, and each via2 0.045 µm more metal2, as Magic's full rules report.
+
+## Substrate, BP load and well junctions of the drawn core
+
+carray has a VSS port, last in its port list, tied to a p+ tap ring on metal1 around the array and its buses, so the extracted wire capacitance to the substrate lands on VSS. Every testbench that instances carray must give it that node. Before the ring, Magic left this capacitance on an internal node, which signoff's extracted netlist ties to ground through 1 mOhm (`Rsubstrate untied_substrate 0 1m`), so the simulations already saw a grounded substrate and the array ratio did not move (+0.0188 % at tt before and after). The extracted holdcal and hvswitch have no such node, because their guard rings are tapped to VSS.
+
+The pin charges everything on BP, and everything on the boosted gate island through Cb, in each sample. Each femtofarad from BP to a fixed net costs 8.1 nA of pin current at 8.19 V and 1 MS/s, which was measured by removing 132 fF of the array's BP capacitance from the extracted netlist in a pin-charge testbench of the extracted switch, wells, hold pair and array at ff and 105 C (not kept). Three changes reduce it:
+
+| Change | Capacitance, before and after | Pin current saved |
+|---|---|---|
+| BP bus 0.5 um wide instead of 0.8 um, centred 3.4 um under B9 instead of 1.4 um, and running only from the first BP drop to the last (112 um instead of 196 um) | BP to B9 54.6 to 42.7 fF, BP to the substrate 60.9 to 56.9 fF | 0.13 uA |
+| VIN strips of the sampling device joined on a metal3 bar just above it, and taken up by the deep n-well's ring tap, so that no VIN stub climbs beside a BP stub | BP to VIN 31.4 to 23.6 fF, BP to VSS 37.5 to 38.3 fF | 0.06 uA |
+| Well junctions sized from the drawn wells (below) | BP to VIN 43 to 29.5 fF, BP to VSS 28 to 34.5 fF | 0.06 uA |
+
+The capacitances come from `signoff extract signoff/carvolt.toml carray hvswitch` (extracted), and the savings from the pin-charge testbench. Wider spacing around the sampling columns was also tried. With 1 um more on each side, BP to B9 fell by 14 fF, but BP to the substrate rose by 6 fF and the ratio moved to +0.24 %, so it was not kept. A BP bus just under the bottom ring broke the 2.68 um spacing from the MIM layer to unrelated metal3 (capm.11).
+
+After the changes, the extracted array holds the capacitances below (fF). The ratio row is unchanged: +0.0188 % at tt, +0.0153 % at ss and +0.0230 % at ff (`signoff run signoff/core.toml`, extracted).
+
+| Net | VSS | X | BP |
+|---|---|---|---|
+| X | 105.2 | | 114.2 |
+| BP | 56.9 | 114.2 | |
+| B9 | 169.9 | 390.1 | 42.7 |
+| B8 | 120.8 | 195.4 | 0.5 |
+| B7 | 43.1 | 97.4 | 0.5 |
+| B6 | 23.1 | 48.7 | 0.5 |
+| B5 | 18.6 | 25.3 | 6.2 |
+| B4 | 10.4 | 12.3 | 5.1 |
+| B3 | 6.8 | 6.1 | 1.4 |
+| B2 | 5.6 | 3.1 | 0.6 |
+| B1 | 4.4 | 1.5 | 0.6 |
+| B0 | 4.1 | 0.8 | 0.5 |
+| BT | 6.9 | 0.8 | 1.1 |
+
+The junctions in hvswitch_wells keep their rule (the capacitance that moves the kit model's charge from 0 to 8.19 V of reverse bias, area and perimeter), now with the drawn sizes, which were measured on `build/layout/hvswitch.gds`:
+
+| Junction | Drawn well | Zero bias | Value |
+|---|---|---|---|
+| CWELLS, sampling p-well on BP to the deep n-well on VIN | 6.7 um x 14.13 um, 94.7 um2, 41.7 um | 51.8 fF | 29.5 fF |
+| CDEEPS, deep n-well on VIN to the substrate | 9.9 um x 17.33 um, 171.6 um2, 54.5 um | 57.8 fF | 35.6 fF |
+| CDEEPB, deep n-well on BP to the substrate | 14.98 um x 11.33 um, 169.7 um2, 52.6 um | 56.1 fF | 34.5 fF |
+
+The stress bench reads the pin current below (`signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, extracted array, hold pair and switch, about 3 minutes of one core for each run). The stress_pin_current row is still missed, and it is in the pending list.
+
+| Drawing | ff, -40 C | ff, 105 C |
+|---|---|---|
+| Before the changes | 14.21 uA | 14.28 uA |
+| With the substrate ring alone | 14.22 uA | 14.30 uA |
+| After the changes | 13.98 uA | 14.05 uA |
+
+The rest of the pin current cannot be removed by BP's drawing. At ff the 150 units (7.52 fF each) and their landing coupling to X make 1.24 pF, which alone draws 10.2 uA at 8.19 V. In the pin-charge testbench the drawn core reads 14.03 uA at ff and 105 C, split as follows:
+
+| Part | Capacitance | Pin current |
+|---|---|---|
+| Sampling units and landing coupling | 1,242 fF | 10.17 uA |
+| Array BP to buses and substrate | 117 fF | 0.95 uA |
+| Switch BP wiring to VSS and VIN | 62 fF | 0.50 uA |
+| Well junctions on BP | 64 fF | 0.52 uA |
+| Cb bottom plate to the substrate (measured by removal) | 54 fF | 0.42 uA |
+| Wiring of the gate island (top, gate, lift, feed) to fixed nets (measured by removal) | 72 fF | 0.61 uA |
+| Device junctions and gate charge, hold pair and leakage, by difference | | 0.86 uA |
+
+Note that Magic also extracts a linear capacitance of 0.12 fF/um2 for each well (20.4 fF from the BP deep n-well to VSS and 11.4 fF from the sampling p-well to VIN), which hvswitch_wells counts again. Removing Magic's share from hvswitch_wells saves 0.26 uA in the pin-charge testbench. Other measures were estimated in the same testbench: Cb drawn as stacked MIM capacitors in half the area would save about 0.2 uA, and a sampling device of half the width 0.16 uA, at about twice the on-resistance. Together they leave about 13.4 uA, so meeting 13 uA needs about 150 fF less on BP and the gate island, or a fresh look at the budget, of which the sampling capacitor takes 10.2 uA at ff.
+
+The stress_low_voltage figure, set by the floating node of the latch's or2b clock gate, read 2.36 to 2.46 V before these changes, 2.68 to 2.80 V with the ring alone and 2.42 to 2.43 V after them, in the same stress runs. Nothing near the latch changed, which shows how loosely that node is held.
+
+Two faults are still planted, and `signoff run signoff/core.toml -j 2` catches both (SIGNOFF PASS in 3 min 9 s). Both patches were regenerated against the new drawing. The sampling device's joined VIN strips reach the VIN track through their own stub, which the faulty copy without a deep n-well needs.
+
+| Fault | tt | ss | ff |
+|---|---|---|---|
+| sampling_joins_under_x (array_ratio) | -2.02 % | -1.69 % | -2.43 % |
+| sampling_body_on_vss (switch_on_resistance) | 24,922 Ohm | 93,482 Ohm | 804 Ohm |
+
+The hold settling reads 6.1, 9.0 and 4.6 ns and the on-resistance 113.4, 139.8 and 115.1 Ohm at tt, ss and ff in the same run. The convert bench at tt on the extracted core reads codes 975, 25, 738, 263 and 500, a total error of 0.5 LSB, a calibration shift of 1 LSB and 61.6 uA (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0 -j 2`). The tt run took 9 min 9 s beside the 1.62 V run, and the command's three runs took 16 min 13 s (23 min 32 s of CPU) at a load near 3.5.
+
+## Time step collapse in the switch testbenches
+
+With the ideal VDD source, switch_on at tt stopped with "Timestep too small" and "trouble with node vdd#branch" at a falling clock edge of the switch's doubler, at 2.041 us on the drawing as merged. After the substrate ring was added, switch_on and switch_off both stopped at 1.978 us, inside the on-resistance window (`signoff sim signoff/core.toml switch_on --corner tt`, extracted). Gear integration or 1 Ohm in series with VDD both let the run finish, at 113.38 and 113.40 Ohm. The testbenches now feed VDD through 1 Ohm, as a supply grid does.
