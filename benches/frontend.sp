@@ -65,7 +65,7 @@ XBD0 d0_src 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
 XSW vin bp track clki vdd 0 hvswitch
 XSWWELLS vin bp 0 hvswitch_wells
 XHC bp hold 0 0 holdcal
-XARR x bp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt carray
+XARR x bp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt 0 carray
 XDRV x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 toprst clki vref vdd 0 dacdrv
 XPRE x y outp outn vdd 0 preamp
 

@@ -16,7 +16,7 @@ The switch's well junctions first sat inside hvswitch as the kit's parasitic dio
 
 ## Stall at ss, 1.62 V and 105 C
 
-The convert bench with an 8.1 V first level at ss, 1.62 V and 105 C made no progress during the first normal sample (a copy of the bench with that first level, run by `tclsh scripts/sim.tcl ss 1.62 105`, schematic). It had not finished after 12 minutes, and its time step stayed between 0.04 and 0.6 ps from 4.978 us on, about 190 ns into tracking, with BP at VIN. A front-end testbench at the same corner with 8.1 V on the pin showed the same stall in its second tracking window. It ran in 11 s without the well junctions, stalled with the p-well to deep n-well junction alone, and ran in 11 s with that junction's model copied and its series resistance set to zero. With real areas every junction model stalled at the first tracking window, with trapezoidal or Gear integration. The cause is the internal node that the series resistance gives each of the kit's well diode models, which becomes stiff at 105 C. The junctions in hvswitch_wells are now capacitors that move the same charge as the kit's model, area and perimeter, from zero to 8.19 V of reverse bias (43 fF from BP to VIN, 39 fF from VIN and 28 fF from BP to the substrate, against 76, 63 and 45 fF at zero bias). None of them conducts while BP stays between -0.3 V and VIN, which the stress bench holds. The same copy of the bench then converted all five levels within 0.5 LSB in 5.1 minutes of one core. The extracted switch also carries Magic's linear area capacitance of these wells, so part of them is counted twice there.
+The convert bench with an 8.1 V first level at ss, 1.62 V and 105 C made no progress during the first normal sample (a copy of the bench with that first level, run by `tclsh scripts/sim.tcl ss 1.62 105`, schematic). It had not finished after 12 minutes, and its time step stayed between 0.04 and 0.6 ps from 4.978 us on, about 190 ns into tracking, with BP at VIN. A front-end testbench at the same corner with 8.1 V on the pin showed the same stall in its second tracking window. It ran in 11 s without the well junctions, stalled with the p-well to deep n-well junction alone, and ran in 11 s with that junction's model copied and its series resistance set to zero. With real areas every junction model stalled at the first tracking window, with trapezoidal or Gear integration. The cause is the internal node that the series resistance gives each of the kit's well diode models, which becomes stiff at 105 C. The junctions in hvswitch_wells are now capacitors that move the same charge as the kit's model, area and perimeter, from zero to 8.19 V of reverse bias (43 fF from BP to VIN, 39 fF from VIN and 28 fF from BP to the substrate, against 76, 63 and 45 fF at zero bias). None of them conducts while BP stays between -0.3 V and VIN, which the stress bench holds. The same copy of the bench then converted all five levels within 0.5 LSB in 5.1 minutes of one core. The extracted switch also carries Magic's linear area capacitance of these wells, 0.12 fF/um2, so hvswitch_wells holds only the rest of each junction's charge.
 
 ## Switch turn-on and turn-off
 
