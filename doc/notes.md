@@ -346,3 +346,17 @@ The hold settling reads 6.1, 9.0 and 4.6 ns and the on-resistance 113.4, 139.8 a
 ## Time step collapse in the switch testbenches
 
 With the ideal VDD source, switch_on at tt stopped with "Timestep too small" and "trouble with node vdd#branch" at a falling clock edge of the switch's doubler, at 2.041 us on the drawing as merged. After the substrate ring was added, switch_on and switch_off both stopped at 1.978 us, inside the on-resistance window (`signoff sim signoff/core.toml switch_on --corner tt`, extracted). Gear integration or 1 Ohm in series with VDD both let the run finish, at 113.38 and 113.40 Ohm. The testbenches now feed VDD through 1 Ohm, as a supply grid does.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI, with the drawn core extracted, at the crossings that the specification's ranges allow, from a scratch configuration that gives these corners to the project's own benches (`signoff sim CONFIG BENCH --corner CORNER --samples 0`). The convert bench holds every block, the noise bench the comparator, and the switch_on, hold_settling and array_ratio benches the drawn cells alone.
+
+| Corner | Total error | Supply current | On-resistance | Hold settling | Array ratio | Comparator noise |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 105 C | 0.5 LSB | 52.5 uA | 195.7 Ohm | 9.8 ns | +0.019 % | 0.272 mV |
+| ss, 1.98 V, 105 C | 0.5 LSB | 70.4 uA | 132.7 Ohm | 6.5 ns | +0.019 % | 0.230 mV |
+| ff, 1.62 V, -40 C | 0.5 LSB | 52.4 uA | 101.5 Ohm | 6.1 ns | +0.019 % | 0.180 mV |
+| ss, 1.62 V, -40 C, resistors and capacitors low | 1.0 LSB | 58.5 uA | 134.0 Ohm | 6.6 ns | +0.023 % | 0.196 mV |
+| ff, 1.98 V, 105 C, resistors and capacitors high | 0.5 LSB | 66.8 uA | 112.8 Ohm | 6.4 ns | +0.015 % | 0.211 mV |
+
+No block stopped working and no row was missed at these crossings. The one failure met on the way was the stall at ss, 1.62 V and 105 C described above, whose case is now the row total_error_slow_hot. The ratio barely moves with the transistor corner, because the array holds no transistor.
