@@ -12,40 +12,48 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC IP for SKY130 power-man
 
 ## Results
 
-All figures below come from the schematic (first-cut transistor circuits with junction areas and estimated wire loads, no layout) in ngspice 45 with the kit's models. Unless a row says otherwise, they come from one run of `signoff run signoff/carvolt.toml` on this machine. No figure in this table comes from the model or from an extracted layout. Since the capacitor array, the hold switches and the high-voltage switch were drawn, `signoff/carvolt.toml` simulates their extracted netlists, and their own figures are in the design notes (`doc/notes.md`, sections Drawn core and Drawn switch). The rows that are not met stand in `signoff/pending`.
+The extracted figures come from the `.ci/run` of commit 42ff866 on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In those runs hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, and signoff prints these rows as met "on the schematic". The schematic figures come from `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). No figure comes from the model, which is not built yet. Rows that are not met stand in `signoff/pending`.
 
-| Row | Limit | Result | Corners | Status |
+| Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Total error, five levels | within 3 LSB | 0.5 LSB at tt, ss and ff (`signoff sim`, supplies ramped from zero) | tt, ss, ff | met |
-| Total error at typical | within 1.5 LSB | 0.5 LSB | tt | met |
-| Total error, mismatch | within 3 LSB | 0.5 to 1.0 LSB in seven samples, sample 5 stops | 8 samples at tt | open |
-| Supply current at 1 MS/s | 300 uA | 54.6 uA (the controller in d_cosim draws none) | tt | met |
-| Front-end SFDR | at least 62 dB | 86.2 dB at tt, 90.1 dB at ss, 88.6 dB at ff on the schematic, no extracted switch and capacitors yet | tt, ss, ff | open |
-| g5v0d10v5 gate stress, gate to channel and body | 5.5 V | 4.48 V (level shifter in dacdrv) | ff, -40 and 105 C | met |
-| g5v0d10v5 drain stress | 10.5 V | 8.81 V (upper device of the switch's gate pull-down) | ff, -40 and 105 C | met |
-| 1.8 V device stress (project row) | 1.98 V | 2.44 V (kit or2b latch clock gate) | ff, -40 and 105 C | open |
-| Lowest BP (project row) | above -0.3 V | -0.096 V | ff, -40 and 105 C | met |
-| Lowest DAC bottom plate (project row) | above -0.3 V | -0.242 V (B6, at switch turn-off) | ff, -40 and 105 C | met |
-| Pin current at 8.19 V (project row) | 13 uA | 11.5 uA | ff, -40 and 105 C | met |
-| Comparator noise at X, estimate from .noise | 0.35 mV | 0.250 mV (0.202 at tt, 0.165 at ss) | tt, ss, ff | met |
-| SNDR, model | at least 55 dB | no model yet | | open |
-| Model agreement | 1 LSB | no model yet | | open |
+| Total error, five levels, tt, ss, ff | within 3 LSB | 0.5, 0.5, 0.5 LSB | 0.5, 0.5, 0.5 LSB | met |
+| Total error at typical | within 1.5 LSB | 0.5 LSB | 0.5 LSB | met |
+| Total error, 8 mismatch samples at tt | within 3 LSB | 0.5 to 1.0 LSB (array and hold pair extracted) | 0.5 to 1.0 LSB | met |
+| Supply current at 1 MS/s, tt | 300 uA | 54.6 uA | 62.0 uA (48.2 at ss, 80.7 at ff) | met |
+| Front-end SFDR, tt, ss, ff | at least 62 dB | 86.2, 90.1, 88.6 dB | 84.7, 85.4, 84.2 dB | met |
+| g5v0d10v5 gate to channel and body, ff | 5.5 V | 4.48 V | 4.48 V (level shifter in dacdrv) | met |
+| g5v0d10v5 drain to source, ff | 10.5 V | 8.81 V | 8.61 V (gate pull-down of the switch) | met |
+| Comparator noise at X, estimate from .noise, tt, ss, ff | 0.35 mV | 0.202, 0.165, 0.250 mV | the same, preamp and latch are schematics | met |
+| SNDR, model | at least 55 dB | | | open, no model yet |
+| Model agreement | within 1 LSB | | | open, no model yet |
+| Calibration code shift (project row), tt, ss, ff and mismatch | 15 LSB | 1 LSB | 1 LSB, 0 to 1 in the mismatch run | met |
+| Total error at ff, 1.62 V, 105 C (project row) | within 3 LSB | 0.5 LSB (`make sim`) | 1.0 LSB | met |
+| Total error at ss, 1.62 V, 105 C (project row) | within 3 LSB | 0.5 LSB (8.1 V first level) | 0.5 LSB | met |
+| Lowest BP, ff (project row) | above -0.3 V | -0.096 V | -0.076 V | met |
+| Lowest DAC bottom plate, ff (project row) | above -0.3 V | -0.242 V | -0.227 V | met |
+| 1.8 V device stress, ff (project row) | 1.98 V | 2.44 V | 2.33 V (preamp input pair, drain to body) | out of reach after three attempts |
+| Pin current at 8.19 V, ff (project row) | 13 uA | 11.5 uA | 13.79 uA | out of reach after three attempts |
 
-The SFDR figures come from `signoff sim signoff/carvolt.toml frontend --corner CORNER --samples 0`. The frontend bench puts each sample's code on the DAC and reads the residue at X before R15, where the converter decides (see the design notes).
+The drawn cells are also held alone in `signoff/core.toml`, which passed whole in the same run (SIGNOFF PASS), with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match for all three cells and both planted faults caught.
 
-The stress rows come from `signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, after the change to the DAC predrivers. The stress bench runs reset, one calibration and the input staircase with each level's code on the DAC lines and the latch clocked, and takes its device pairs from the netlist that ngspice expanded, so every transistor of the front end, the comparator and the control buffers is covered. It takes about 3 minutes of one core for each ff run. At ff the gate of a g5v0d10v5 device also sits up to 9.99 V below its drain with the device off. The drain rating covers that voltage, and the bench prints it beside gate_v. At tt the same bench reads 13.7 uA of pin current, above the 13 uA that the project row holds at ff (`signoff sim signoff/carvolt.toml stress --corner tt --at temp=27 --samples 0`).
+| Row (extracted cell alone) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Switch on-resistance at 8.19 V | 300 Ohm | 113.4 Ohm | 139.7 Ohm | 115.1 Ohm |
+| BP from 8.19 V to within 2 mV after HOLD rises | 31.25 ns | 6.1 ns | 9.0 ns | 4.6 ns |
+| DAC over sampling capacitance, error from 1024/150 | within 0.05 % | +0.019 % | +0.015 % | +0.023 % |
 
-`make sim CORNER=ff VDD=1.62 TEMP=105` reads all five levels within 0.5 LSB at 47.2 uA, with the reset switches boosted (see the design review, finding S1).
+The 1.8 V device row equals the highest supply, so every CMOS output that a fast input edge pushes past its rail, and every stack node that floats between two off devices, misses it. The pin current is set by everything on BP that the pin charges each sample: the 150 sampling units and their landing coupling alone draw 10.2 uA at ff. Both rows carry three recorded attempts (`out_of_reach` in `signoff/carvolt.toml`, and the design notes).
 
-The convert bench took 6.9 minutes of one core at tt, 5.6 at ss and 8.3 at ff in `signoff sim signoff/carvolt.toml convert --corner CORNER --samples 0` on this machine, with the supplies ramped from zero. The frontend bench takes about 22 minutes of one core at tt and more than 25 minutes at ff, so the whole `.ci/run` took 34 minutes on 8 cores, more than the 30 minutes it aims at.
+The whole `.ci/run` took 29.9 minutes on 8 cores and 162.5 minutes of CPU (user and system). The longest bench is the frontend bench, about 25 minutes of one core at each corner on the extracted core, and a convert run takes about 6 to 9 minutes of one core. By its CPU time the run needs about 81 minutes of two cores, inside CI's two-hour limit. This is an estimate, and no run was made on two cores.
 
 ## Blocks
 
 | Block | File | Content |
 |---|---|---|
-| hvswitch | `circuits/hvswitch.sp` | nfet_g5v0d10v5 sampling device in deep n-well, body on BP and well on VIN, boost capacitor holding the gate one supply above the input, series resistor limiting the rise of BP, stacked pull-down, BP-to-gate diode in its own well, boost supply clocked by CLK |
-| holdcal | `circuits/holdcal.sp` | hold and calibration devices that ground BP |
-| carray | `circuits/carray.sp` | 1,174 cap_mim_m3_1 units of 2 um by 2 um: 150 on BP, 512 to 1 on B9 to B0, one terminating unit, dummy ring |
+| hvswitch | `circuits/hvswitch.sp` | nfet_g5v0d10v5 sampling device in deep n-well, body on BP and well on VIN, boost capacitor holding the gate one supply above the input, series resistor limiting the rise of BP, stacked pull-down, diode-connected turn-off device in its own BP well, boost supply clocked by CLK. Drawn. |
+| hvswitch_wells | `circuits/hvswitch_wells.sp` | the switch's well junctions, which Magic does not extract, instanced beside the switch |
+| holdcal | `circuits/holdcal.sp` | hold and calibration devices that ground BP. Drawn. |
+| carray | `circuits/carray.sp` | 1,174 cap_mim_m3_1 units of 2 um by 2 um: 150 on BP, 512 to 1 on B9 to B0, one terminating unit, dummy ring, substrate tie on VSS. Drawn. |
 | dacdrv | `circuits/dacdrv.sp` | bottom-plate inverters powered from VREF, boosted thick-oxide NMOS reset switches for X and Y, 4 pF Y capacitor, 100 pF of VREF decoupling |
 | preamp | `circuits/preamp.sp` | resistively loaded NMOS pair, gain of 8 to 13 |
 | latch | `circuits/latch.sp` | StrongARM latch, SR latch and output buffers |
@@ -69,7 +77,7 @@ The convert bench took 6.9 minutes of one core at tt, 5.6 at ss and 8.3 at ff in
 
 You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13 built with libvvp, Magic 8.3 and Netgen 1.5, Tcl 8.6 and GNU make. `make pictures` also needs KLayout.
 
-`make sim CORNER=ss VDD=1.62 TEMP=-40` builds the controller and runs the whole converter in ngspice at one corner (tt, ss, ff, sf or fs, 1.62 to 1.98 V, -40 to 105 C). It prints the five codes, their errors and the supply current. An unknown corner or a supply outside the range stops before the simulation.
+`make sim CORNER=ss VDD=1.62 TEMP=-40` builds the controller and the layout and runs the whole converter in ngspice at one corner (tt, ss, ff, sf or fs, 1.62 to 1.98 V, -40 to 105 C), with the drawn cells from `signoff extract` and the kit's standard cells from their SPICE netlists. It prints the calibration code shifts, the applied offset, the reset switches' gate at the first sampling instant, the five raw and corrected codes, their errors and the supply current. `CLOCK=release` starts the clock at reset release instead of at power-up. An unknown corner or clock start, or a supply outside the range, stops before the simulation.
 
 `make test` runs `signoff run` on every configuration in `signoff/`, prints the open items of `signoff/pending`, runs the project's own tests and ends with a line `N passed, N failed`. CI runs it through `.ci/run`.
 

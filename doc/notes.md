@@ -34,7 +34,7 @@ When X falls by about 1 V in 3 ns at turn-off, the DAC bottom plates dip to -0.2
 
 ## Overshoot on 1.8 V devices at 1.98 V
 
-The stress bench finds up to 2.25 V between two terminals of a 1.8 V device at ff (2.24 V at -40 C, 2.25 V at 105 C), against the project's limit of 1.98 V. Every fast CMOS edge overshoots the rail: the dacdrv clock inverters that drive the 0.46 pF pump plates and the bit inverters of B6 to B9 reach about 2.2 V, the kit's buf_2 control buffers 2.17 V, the switch's own phase inverters 2.16 V, and the preamp's OUTN 2.12 V. The benches feed VDD from an ideal source. With its pairs taken from the expanded netlist, the stress bench now also covers the latch, its clock gate and every control buffer, and reads 2.44 V at ff and -40 C and 2.41 V at 105 C, set by the floating node described below. This row is open in the pending list.
+The stress bench finds up to 2.25 V between two terminals of a 1.8 V device at ff (2.24 V at -40 C, 2.25 V at 105 C), against the project's limit of 1.98 V. Every fast CMOS edge overshoots the rail: the dacdrv clock inverters that drive the 0.46 pF pump plates and the bit inverters of B6 to B9 reach about 2.2 V, the kit's buf_2 control buffers 2.17 V, the switch's own phase inverters 2.16 V, and the preamp's OUTN 2.12 V. The benches feed VDD from an ideal source. With its pairs taken from the expanded netlist, the stress bench now also covers the latch, its clock gate and every control buffer, and reads 2.44 V at ff and -40 C and 2.41 V at 105 C, set by the floating node described below. The attempts that followed are in the note on three attempts further down.
 
 ## Double clock edges through the logic bridge
 
@@ -165,7 +165,7 @@ The size reason of XMHOLD promised a few nanoseconds. The hold settling bench on
 
 ## Convert run on the schematic stalls without the wire loads
 
-With the estimated wire loads gone from `circuits/carray.sp`, the convert bench on the schematics at tt did not finish in 20 minutes (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0 --schematic`). The run reaches 4.9167 us, just after F2 of the first normal conversion, in 2.5 minutes, and then crawls. There both clock doublers switch (PUMP_A and PUMP_B in hvswitch and dacdrv), as in finding D6 of the design review. Putting back either the 250 fF on X or the 60 fF on BP alone lets the run pass 5 us in 2.5 minutes (ngspice on the saved deck, 5 us), and the run on the extracted array finishes, so the stall shows how close the pumps are to it rather than a fault of the array. `make sim` uses the same schematics and is exposed to it at tt. It is not fixed here, because it lies in hvswitch and dacdrv.
+With the estimated wire loads gone from `circuits/carray.sp`, the convert bench on the schematics at tt did not finish in 20 minutes (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0 --schematic`). The run reaches 4.9167 us, just after F2 of the first normal conversion, in 2.5 minutes, and then crawls. There both clock doublers switch (PUMP_A and PUMP_B in hvswitch and dacdrv), as in finding D6 of the design review. Putting back either the 250 fF on X or the 60 fF on BP alone lets the run pass 5 us in 2.5 minutes (ngspice on the saved deck, 5 us), and the run on the extracted array finishes, so the stall shows how close the pumps are to it rather than a fault of the array. That run still had the kit's well diode models inside the switch, the stiff element that the note on the stall at ss, 1.62 V and 105 C found. `make sim` now simulates the drawn cells from their extracted netlists, and the schematic run was not repeated.
 
 ## BP and the bottom plates below ground at R15
 
@@ -189,7 +189,7 @@ With the device off, the gate of a g5v0d10v5 device sits up to 9.99 V below its 
 
 ## Floating stack node in the latch clock gate
 
-The kit's or2b cell that gates the latch clock has a node between its two series PMOS that is left floating and is pushed below ground or above VDD on clock edges. The largest 1.8 V pair in the stress bench after the dacdrv change, 2.44 V at ff and -40 C and 2.41 V at 105 C, lies across one of these PMOS. The kit's cell netlists carry no diffusion areas, so the node holds almost no charge, as the stacks in the switch's first phase logic did. No fix is made yet.
+The kit's or2b cell that gates the latch clock has a node between its two series PMOS that is left floating and is pushed below ground or above VDD on clock edges. The largest 1.8 V pair in the stress bench after the dacdrv change, 2.44 V at ff and -40 C and 2.41 V at 105 C, lies across one of these PMOS. The kit's cell netlists carry no diffusion areas, so the node holds almost no charge, as the stacks in the switch's first phase logic did. The gate is now a nand2b and the kit cells come from their own extracted layout, as the note on three attempts describes.
 
 ## Drawn switch
 
