@@ -6,32 +6,7 @@ source [file join $root scripts stimulus.tcl]
 set work [file join $root build tests stimulus]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
-
-# Record one check
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
-
-# Record a check that must raise an error
-proc check_fails {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr passed
-        puts "ok    $name (fails: $message)"
-    } else {
-        incr failed
-        puts "FAIL  $name (no error)"
-    }
-}
+source [file join $root tests check.tcl]
 
 # List the changes of one line between two times, in half periods after R0 of conversion 2
 proc changes_of {changes signal from to} {

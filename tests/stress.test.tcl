@@ -6,32 +6,7 @@ source [file join $root scripts stress.tcl]
 set work [file join $root build tests stress]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
-
-# Record one check
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
-
-# Record a check that must raise an error
-proc check_fails {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr passed
-        puts "ok    $name (fails: $message)"
-    } else {
-        incr failed
-        puts "FAIL  $name (no error)"
-    }
-}
+source [file join $root tests check.tcl]
 
 # Write a file in the work folder
 proc write {name text} {
