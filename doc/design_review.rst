@@ -25,14 +25,16 @@ converter.
      - A series resistor in the boost path limits the rise of BP to 0.2 V/ns,
        and the reset switch stays under 0.6 kOhm.
      - stress bench, ``lv_device_v`` held to 1.98 V at ff, -40 and 105 C
-       (row ``stress_low_voltage``), open at 2.25 V
+       (row ``stress_low_voltage``), open at 2.33 V on the extracted core in
+       the CI run of 42ff866, out of reach after three recorded attempts
    * - R2
      - The sampling current flows through the X reset switch, and a 1.6 kOhm
        PMOS at ss and -40 C gives a second harmonic near -51 dBc.
      - serious
      - The reset switch is under 0.6 kOhm at ss and -40 C near VREF. It is now
        a boosted thick-oxide NMOS (see S1).
-     - frontend bench, row ``sfdr``, at ss, 90.1 dB on the schematic, open
+     - frontend bench, row ``sfdr``, at ss, 85.4 dB on the extracted core in
+       the CI run of 42ff866 (90.1 dB on the schematic), met
        until the switch and capacitors are extracted
    * - R3
      - After a 7.8 V conversion the reset switch cannot return 12.8 pC before
@@ -104,8 +106,9 @@ converter.
      - The bench drives each sample's code on D9..D0 through the kit buffers
        and dacdrv from R5 to R15, reads the residue Y - X before R15, and
        takes each sample as the code plus the scaled residue.
-     - frontend bench, row ``sfdr``, 86.2, 90.1 and 88.6 dB at tt, ss and ff
-       on the schematic, and 60.9 dB in a recorded run on a scratch copy with
+     - frontend bench, row ``sfdr``, 84.7, 85.4 and 84.2 dB at tt, ss and ff
+       on the extracted core in the CI run of 42ff866 (86.2, 90.1 and 88.6 dB
+       on the schematic), and 60.9 dB in a recorded run on a scratch copy with
        a 1 um sampling device
    * - D2
      - The convert bench held VDD at DC from time zero, so ngspice needed an
@@ -115,7 +118,8 @@ converter.
      - serious
      - VDD and VREF ramp from zero over 100 ns with RST_N low, as the product
        powers up.
-     - convert bench at tt, ss and ff, 0.5 LSB on the schematic
+     - convert bench at tt, ss and ff, 0.5 LSB on the extracted core in the CI
+       run of 42ff866
    * - D3
      - At R15 the set bottom plates fell in about 0.4 ns while the X reset
        gate was still rising, so X fell at about 2 V/ns and dragged BP to
@@ -127,7 +131,8 @@ converter.
        poly resistor, so these groups fall only once the reset switch
        conducts and take about 4 ns.
      - stress bench, rows ``stress_bp_low`` and ``stress_bottom_plate_low``
-       at ff, -40 and 105 C, -0.096 V and -0.242 V on the schematic
+       at ff, -40 and 105 C, -0.076 V and -0.227 V on the extracted core in
+       the CI run of 42ff866
    * - D4
      - The turn-off diode had no perimeter and the well junctions had token
        areas with their capacitance on the perimeter term. Magic extracts no
@@ -183,8 +188,8 @@ converter.
      - The size reasons of XMGATELOW (BP charge in 3 to 12 ns) and XMHOLD
        (BP settled in a few ns) were off against the review's estimates.
      - minor
-     - XMHOLD is 20 um in four fingers and settles BP from 8.19 V in 9.1 ns
-       at ss on the extracted cells. XMGATELOW keeps its size, and its reason
+     - XMHOLD is 20 um in four fingers and settles BP from 8.19 V in 9.0 ns
+       at ss on the extracted cells (CI run of 42ff866). XMGATELOW keeps its size, and its reason
        gives the measured turn-off, well inside the 31 ns before R5.
      - ``signoff/core.toml``, row ``hold_settling``, and the ``switch_off``
        bench

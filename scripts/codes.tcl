@@ -40,6 +40,20 @@ proc codes::word {rows columns time threshold} {
     return $word
 }
 
+# Return the columns of a bus, most significant bit first
+proc codes::bus {names prefix bits} {
+    return [lmap bit $bits {waveform::column $names $prefix$bit}]
+}
+
+# Return the first fall of TOPRST, the first sampling instant
+proc codes::first_sample {names rows threshold} {
+    set falls [waveform::falling $rows [waveform::column $names toprst] $threshold]
+    if {[llength $falls] == 0} {
+        error "TOPRST never falls, so no conversion started"
+    }
+    return [lindex $falls 0]
+}
+
 # Read every conversion that DONE marks
 proc codes::conversions {path} {
     variable bits
@@ -48,10 +62,7 @@ proc codes::conversions {path} {
     set done [waveform::column $names done]
     set calibrating [waveform::column $names calibrating]
     set input [waveform::column $names vin_src]
-    set outputs {}
-    foreach bit $bits {
-        lappend outputs [waveform::column $names dout$bit]
-    }
+    set outputs [codes::bus $names dout $bits]
 
     # Read each code in the middle of its DONE pulse
     set result {}
@@ -81,16 +92,9 @@ proc codes::raw {path} {
     set toprst [waveform::column $names toprst]
     set calibrating [waveform::column $names calibrating]
     set comparator [waveform::column $names comp]
-    set lines {}
-    foreach bit [lrange $bits 0 end-1] {
-        lappend lines [waveform::column $names d$bit]
-    }
+    set lines [codes::bus $names d [lrange $bits 0 end-1]]
 
-    set falls [waveform::falling $rows $toprst $threshold]
-    if {[llength $falls] == 0} {
-        error "TOPRST never falls, so no conversion started"
-    }
-    set first [lindex $falls 0]
+    set first [codes::first_sample $names $rows $threshold]
     set result {}
     foreach edge [waveform::rising $rows $toprst $threshold] {
         if {$edge <= $first} {
@@ -110,11 +114,8 @@ proc codes::raw {path} {
 proc codes::first_sample_gate {path} {
     lassign [codes::table $path] names rows
     set threshold [codes::threshold $names $rows]
-    set falls [waveform::falling $rows [waveform::column $names toprst] $threshold]
-    if {[llength $falls] == 0} {
-        error "TOPRST never falls, so no conversion started"
-    }
-    return [waveform::at $rows [waveform::column $names resetg] [lindex $falls 0]]
+    set time [codes::first_sample $names $rows $threshold]
+    return [waveform::at $rows [waveform::column $names resetg] $time]
 }
 
 # Return the calibration's code shifts and the offset it gives

@@ -84,6 +84,8 @@ The first frontend bench took 22 to 25 minutes of one core at tt. Over 10 us at 
 
 The bench now runs at the default tolerances (reltol=1e-3) with a 10 ns maximum step, warms up for one conversion instead of three, and saves only the 13 vectors that the script reads. It takes 610 steps per microsecond, 60 % of them at clock edges, and 481 to 630 s of one core at tt in `signoff sim`, depending on how busy the machine was. The DAC codes first came from behavioural sources that computed them from time alone, which cost 60 % more per iteration than the PWL sources of the generated file, so they were not kept.
 
+
+On the extracted core the frontend bench slowed to about 25 minutes of one core, because the extracted switch adds time steps and the 1,326 array units cost more at each step. The first 12 us of the tt deck took 118 s of CPU with the default solver and 98 s with KLU, at the same 9,613 time points (the tt deck of `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0`, run by hand with ngspice, extracted core), so the bench uses KLU.
 ## Frontend bench tolerance
 
 The bench's own settings were compared with reltol=3e-4 and a 1 ns maximum step, once on the front end as designed and once on a scratch copy with a slowed switch (next note). Both runs are `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0` on the schematic.
@@ -257,7 +259,7 @@ Before the predriver change, mismatch sample 5 stopped with "Timestep too small"
 
 ## Maximum time step of the convert bench
 
-The convert bench's transient was limited to a 1 ns step, the print step. With a 10 ns maximum step the run at tt took 304 s of CPU against 339 s and read the same raw codes, offset and five codes (the tt deck of the mismatch run above, run by hand twice with ngspice).
+The convert bench's transient was limited to a 1 ns step, the print step. With a 10 ns maximum step the run at tt took 304 s of CPU against 339 s and read the same raw codes, offset and five codes (the tt deck of the mismatch run above, with carray and holdcal extracted and the switch as a schematic, run by hand twice with ngspice).
 
 ## Overshoot on 1.8 V devices, three attempts
 
