@@ -46,6 +46,8 @@ cwireqb qb 0 2f
 op
 let clock_low = v(clk) / v(vdd)
 set clock_decide = $&clock_low
+let output_offset = v(outp) - v(outn)
+set output_offset = $&output_offset
 ac lin 1 1meg 1meg
 let gain = abs(v(outp) - v(outn)) / abs(v(x))
 set gain_x = $&gain
@@ -80,6 +82,7 @@ let valid = valid and ($preamp_mv gt 0.01) and ($preamp_mv lt 10) and ($latch_mv
 if valid
   echo "note: comparator_mv is an estimate from .noise, because ngspice has no periodic noise analysis"
   echo "preamp gain $gain_x, preamp $preamp_mv mV rms at X, latch $latch_mv mV rms at its input"
+  echo "preamp output offset $output_offset V"
   echo "comparator_mv = $&comparator"
 else
   echo "error: noise bench state or result out of range, gain $gain_x, clock at $clock_decide and $clock_reset of VDD"

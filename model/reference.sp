@@ -1,0 +1,50 @@
+Carvolt model, DAC reference step at the MSB trial
+
+* Supplies from zero and VREF through its source impedance
+VDD vdd 0 pwl(0 0 100n {vdd})
+VREFS vref_src 0 pwl(0 0 100n {vref})
+RREF vref_src vref_mid 10
+LREF vref_mid vref 2n
+
+* Clock from power-up, which also starts the reset gate's doubler
+VCLK clk_src 0 pulse(0 {vdd} 9.5n 1n 1n 30.25n 62.5n)
+RCLK clk_src clk 50
+XCLK1 clk 0 0 vdd vdd clka sky130_fd_sc_hd__clkbuf_2
+XCLK2 clka 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_4
+
+* TOPRST falls at R4 and the MSB trial starts at R5 of the conversion from 760 ns
+* The input is zero, so X starts at VREF and the trial lifts it by half of VREF.
+VTOP top_src 0 pwl(0 0 100n {vdd} 1009.5n {vdd} 1010.5n 0)
+VD9 d9_src 0 pwl(0 0 1072n 0 1073n {vdd})
+XBTOP top_src 0 0 vdd vdd toprst sky130_fd_sc_hd__buf_2
+XBD9 d9_src 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
+
+* Array, drivers and comparator as in a conversion, BP held at ground
+XARR x 0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt 0 carray
+XDRV x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt d9 0 0 0 0 0 0 0 0 0 toprst clki vref vdd 0 dacdrv
+XPRE x y outp outn vdd 0 preamp
+XLAT outp outn vdd q qb vdd 0 latch
+
+.options klu
+
+.control
+save vref x y b9 d9
+tran 0.1n 1110n 0 1n
+
+* Take the drop and its settling from the trial's D9 edge
+* The droop's area over its peak is its time constant for an exponential recovery.
+meas tran vref_before avg v(vref) from=1060n to=1072n
+meas tran vref_low min v(vref) from=1072n to=1105n
+let vref_step = vref_before - vref_low
+let droop = vref_before - v(vref)
+meas tran vref_area integ droop from=1072n to=1105n
+
+* Take the offset that the reset switches leave on X against Y, and the MSB's lift of X
+meas tran x_before avg v(x) from=1060n to=1072n
+meas tran y_before avg v(y) from=1060n to=1072n
+meas tran x_after avg v(x) from=1100n to=1105n
+let sampling_offset = x_before - y_before
+let x_step = x_after - x_before
+print vref_step vref_area x_step sampling_offset
+.endc
+.end
