@@ -25,6 +25,7 @@ module carvolt_analog (
   // Parameters, each set by a block bench at the corner
   real c_sample = UNSET;               // X to BP, the 150 sampling units (model bench, ac)
   real c_bit [0:9];            // X to each DAC group (model bench, ac)
+  real dac_level [0:9];        // each group's high level, VREF through its driver (model bench, tran)
   real c_term = UNSET;                 // X to the terminating unit (model bench, ac)
   real c_parasitic = UNSET;            // X to every fixed node, preamp gate and reset switch included (model bench, ac)
   real c_bp = UNSET;                   // everything on BP, the switch's own side included (model bench, ac)
@@ -78,7 +79,10 @@ module carvolt_analog (
     if (c_sample <= 0.0 || c_term <= 0.0 || c_parasitic < 0.0 || c_bp <= 0.0)
       $fatal(1, "model: %s leaves a capacitance unset or not positive", path);
     for (int k = 0; k < 10; k++)
+    begin
       if (c_bit[k] <= 0.0) $fatal(1, "model: %s leaves c_b%0d unset or not positive", path, k);
+      if (dac_level[k] <= 0.0) $fatal(1, "model: %s leaves dac_level_b%0d unset or not positive", path, k);
+    end
     for (int i = 0; i < LEVELS; i++) begin
       if (ron_ohm[i] <= 0.0) $fatal(1, "model: %s leaves ron_ohm_%0d unset", path, i);
       if (i > 0 && ron_level[i] <= ron_level[i - 1])
@@ -107,6 +111,8 @@ module carvolt_analog (
     else if (name == "temperature")       temperature = value;
     else if ($sscanf(name, "c_b%d", index) == 1 && index >= 0 && index <= 9)
       c_bit[index] = value;
+    else if ($sscanf(name, "dac_level_b%d", index) == 1 && index >= 0 && index <= 9)
+      dac_level[index] = value;
     else if ($sscanf(name, "ron_level_%d", index) == 1 && index >= 0 && index < LEVELS)
       ron_level[index] = value;
     else if ($sscanf(name, "ron_ohm_%d", index) == 1 && index >= 0 && index < LEVELS)
@@ -138,15 +144,15 @@ module carvolt_analog (
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
-  // VREF at the DAC inverters, still settling from the last trial
-  function automatic real vref_dac();
+  // Droop of VREF at the DAC inverters, still settling from the last trial
+  function automatic real vref_droop();
     real elapsed;
     elapsed = ($realtime - droop_time) * 1.0e-9;
-    return vref - droop * $exp(-elapsed / vref_tau);
+    return droop * $exp(-elapsed / vref_tau);
   endfunction
 
   function automatic real bottom(input int k);
-    return dac[k] ? vref_dac() : 0.0;
+    return dac[k] ? dac_level[k] - vref_droop() : 0.0;
   endfunction
 
   // Charge balance on X after the sampling instant
@@ -188,7 +194,7 @@ module carvolt_analog (
     for (int k = 0; k < 10; k++)
       if (dac[k] && !dac_before[k]) lifted += c_bit[k];
     if (lifted > 0.0) begin
-      droop = (vref - vref_dac()) + vref_step * lifted / c_bit[9];
+      droop = vref_droop() + vref_step * lifted / c_bit[9];
       droop_time = $realtime;
     end
     dac_before = dac;
@@ -203,7 +209,10 @@ module carvolt_analog (
   initial begin
     string path;
     comp = 1'b0;
-    for (int k = 0; k < 10; k++) c_bit[k] = UNSET;
+    for (int k = 0; k < 10; k++) begin
+      c_bit[k] = UNSET;
+      dac_level[k] = UNSET;
+    end
     for (int i = 0; i < LEVELS; i++) begin
       ron_level[i] = UNSET;
       ron_ohm[i] = UNSET;

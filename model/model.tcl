@@ -167,8 +167,16 @@ proc model::reference {values capacitances vref} {
     if {abs($measured / $expected - 1.0) > $weight_tolerance} {
         error [format "the MSB trial lifts X by %.4f V, the capacitances give %.4f V" $measured $expected]
     }
-    return [dict create vref_step $step vref_tau [expr {$area / $step}] \
+    set result [dict create vref_step $step vref_tau [expr {$area / $step}] \
         sampling_offset [dict get $values sampling_offset]]
+    foreach group {b9 b8 b7 b6 b5 b4 b3 b2 b1 b0} {
+        set level [dict get $values dac_level_$group]
+        if {$level <= 0.0} {
+            error "the $group driver's high level reads $level V"
+        }
+        dict set result dac_level_$group $level
+    }
+    return $result
 }
 
 # Take the comparator's gain, offset and noise at X from the noise bench
@@ -194,8 +202,13 @@ proc model::parameters {path} {
         {c_total c_x_bp c_x_b9 c_x_b8 c_x_b7 c_x_b6 c_x_b5 c_x_b4 c_x_b3 c_x_b2 c_x_b1 c_x_b0 c_x_bt c_bp}]]
     set switch [model::resistance [model::values [model::simulate switch model/switch.sp] \
         {bp_slew ron_ohm_1 ron_ohm_2 ron_ohm_3 ron_ohm_4 ron_ohm_5 ron_level_1 ron_level_2 ron_level_3 ron_level_4 ron_level_5}]]
-    set reference [model::reference [model::values [model::simulate reference model/reference.sp] \
-        {vref_step vref_area x_step sampling_offset}] $capacitances $vref]
+    set groups {b9 b8 b7 b6 b5 b4 b3 b2 b1 b0}
+    set names {vref_step vref_area x_step sampling_offset}
+    foreach group $groups {
+        lappend names dac_level_$group
+    }
+    set reference [model::reference [model::values [model::simulate reference model/reference.sp] $names] \
+        $capacitances $vref]
     set comparator [model::comparator [model::simulate comparator benches/noise.sp]]
 
     set parameters [dict merge $capacitances $switch $reference $comparator \

@@ -13,23 +13,35 @@ XCLK1 clk 0 0 vdd vdd clka sky130_fd_sc_hd__clkbuf_2
 XCLK2 clka 0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_4
 
 * TOPRST falls at R4 and the MSB trial starts at R5 of the conversion from 760 ns
-* The input is zero, so X starts at VREF and the trial lifts it by half of VREF.
+* The input is zero, so X starts at VREF and the trial lifts it by half of VREF. At 1110 ns
+* the MSB falls and every other group rises, which keeps X within its range in a conversion
+* and shows each driver's high level.
 VTOP top_src 0 pwl(0 0 100n {vdd} 1009.5n {vdd} 1010.5n 0)
-VD9 d9_src 0 pwl(0 0 1072n 0 1073n {vdd})
+VD9 d9_src 0 pwl(0 0 1072n 0 1073n {vdd} 1110n {vdd} 1111n 0)
+VDL low_src 0 pwl(0 0 1110n 0 1111n {vdd})
 XBTOP top_src 0 0 vdd vdd toprst sky130_fd_sc_hd__buf_2
 XBD9 d9_src 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
+XBD8 low_src 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_2
+XBD7 low_src 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_2
+XBD6 low_src 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
+XBD5 low_src 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
+XBD4 low_src 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
+XBD3 low_src 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
+XBD2 low_src 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+XBD1 low_src 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
+XBD0 low_src 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
 
 * Array, drivers and comparator as in a conversion, BP held at ground
 XARR x 0 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt 0 carray
-XDRV x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt d9 0 0 0 0 0 0 0 0 0 toprst clki vref vdd 0 dacdrv
+XDRV x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 toprst clki vref vdd 0 dacdrv
 XPRE x y outp outn vdd 0 preamp
 XLAT outp outn vdd q qb vdd 0 latch
 
 .options klu
 
 .control
-save vref x y b9 d9
-tran 0.1n 1110n 0 1n
+save vref x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 d9
+tran 0.1n 1150n 0 1n
 
 * Take the drop and its settling from the trial's D9 edge
 * The droop's area over its peak is its time constant for an exponential recovery.
@@ -46,5 +58,11 @@ meas tran x_after avg v(x) from=1100n to=1105n
 let sampling_offset = x_before - y_before
 let x_step = x_after - x_before
 print vref_step vref_area x_step sampling_offset
+
+* Take each group's high level once its driver has settled
+meas tran dac_level_b9 avg v(b9) from=1100n to=1105n
+foreach group b8 b7 b6 b5 b4 b3 b2 b1 b0
+  meas tran dac_level_$group avg v($group) from=1140n to=1145n
+end
 .endc
 .end

@@ -30,6 +30,7 @@ proc run {name command} {
 }
 
 run "measurement scripts" "tclsh tests/scripts.test.tcl"
+run "model measurements" "tclsh tests/model.test.tcl"
 run "stress measurement" "tclsh tests/stress.test.tcl"
 run "stress bench control lines" "tclsh tests/stimulus.test.tcl"
 run "simulation entry point" "tclsh tests/sim.test.tcl"
