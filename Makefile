@@ -7,7 +7,7 @@ CLOCK ?= power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test layout pictures model flow clean
+.PHONY: all sim test layout pictures model records plots flow clean
 
 all: rtl
 
@@ -49,8 +49,21 @@ test: rtl layout
 benches/frontend_codes.inc: scripts/frontend_codes.tcl
 	tclsh scripts/frontend_codes.tcl $@
 
+# Model parameters from the block benches at one corner, and the model's SNDR
+model: rtl layout
+	signoff sim signoff/carvolt.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	@echo "make model: parameters in build/model/$(CORNER)/spec/model/$(CORNER)/parameters.txt"
+
+# Long model records at every corner, committed as tables in doc/records
+records: rtl layout
+	tclsh model/records.tcl tt ss ff
+
+# Datasheet plots from the records, committed as doc/*.png (needs gnuplot)
+plots:
+	tclsh scripts/plots.tcl
+
 # Parts not built yet, listed in signoff/pending
-model flow:
+flow:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model agreement.tcl]
+source [file join $root model records.tcl]
 
 set work [file join $root build tests model]
 file mkdir $work
@@ -126,6 +127,36 @@ check "largest difference, model high" {[agreement::compare {975 27 738 262 500}
 check "largest difference, model low" {[agreement::compare {975 23 739 263 500} $transistors] == 2}
 check_fails "transistors at another level" {agreement::compare {975 25 738 263 500} {{7.8 975} {0.3 25} {5.9 738} {2.1 263} {4.0 500}}}
 check_fails "a code missing" {agreement::compare {975 25 738 263} $transistors}
+
+# Take linearity from the histogram of a quantiser whose code 500 is 1.5 LSB wide
+proc quantise {value} {
+    if {$value < 1.0} {
+        return 0
+    }
+    if {$value < 500.0} {
+        return [expr {int(floor($value))}]
+    }
+    if {$value < 501.5} {
+        return 500
+    }
+    return [expr {min(1023, int(floor($value - 0.5)))}]
+}
+set codes {}
+for {set n 0} {$n < 32768} {incr n} {
+    lappend codes [quantise [expr {512.0 + 515.0 * sin(2.0 * $pi * 8191 * $n / 32768.0)}]]
+}
+lassign [records::linearity $codes] dnl inl missing
+check "wide code reads DNL +0.5" {abs([lindex $dnl 499] - 0.5) < 0.06}
+check "its neighbours read near 0" {abs([lindex $dnl 498]) < 0.06 && abs([lindex $dnl 500]) < 0.06}
+check "INL steps up by half an LSB across it" {abs([lindex $inl 500] - [lindex $inl 499] - 0.5) < 0.06}
+check "INL of the endpoint fit is zero at the ends" {abs([lindex $inl 0]) < 1e-9 && abs([lindex $inl end]) < 0.06}
+check "no missing code" {$missing == 0}
+check "worst of a list, either sign" {[records::worst {0.2 -0.7 0.5}] == 0.7 && [records::worst {-0.2 0.7 -0.5}] == 0.7}
+set narrow [lmap code $codes {expr {$code == 300 ? 301 : $code}}]
+lassign [records::linearity $narrow] dnl inl missing
+check "missing code counted" {$missing == 1 && abs([lindex $dnl 299] + 1.0) < 1e-9}
+check_fails "sine that never clips" {records::linearity [lmap code $codes {expr {min(1000, max(20, $code))}}]}
+check_fails "code out of range" {records::linearity [lreplace $codes 5 5 1024]}
 
 puts "model: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
