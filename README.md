@@ -79,6 +79,8 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icaru
 
 `make sim CORNER=ss VDD=1.62 TEMP=-40` builds the controller and the layout and runs the whole converter in ngspice at one corner (tt, ss, ff, sf or fs, 1.62 to 1.98 V, -40 to 105 C), with the drawn cells from `signoff extract` and the kit's standard cells from their SPICE netlists. It prints the calibration code shifts, the applied offset, the reset switches' gate at the first sampling instant, the five raw and corrected codes, their errors and the supply current. `CLOCK=release` starts the clock at reset release instead of at power-up. An unknown corner or clock start, or a supply outside the range, stops before the simulation.
 
+`signoff sim signoff/carvolt.toml logic` runs the controller's testbench (`tests/logic_tb.sv`) in Icarus, with the controller's RTL inside the real-number model on the plan's parameters and an ideal comparator. It runs twice, with the clock from power-up and from reset release, and prints `failures` and `unknown_outputs` (outputs found X or Z 5 ns after any clock edge once reset is asserted). The bench plants comparator offsets through the model's own parameter and covers calibration with code shifts of +3 and -3 LSB, the rounding of the offset, saturation at 0 and 1023, every edge of the timing table, DONE, CALIBRATING, the sampling window and resets in the middle of a conversion. `make test-ctrl` still runs the older testbench of the controller alone. The planted fault `tests/faults/offset_sign.patch` adds the offset instead of subtracting it, and the logic row must catch it.
+
 `make test` runs `signoff run` on every configuration in `signoff/`, prints the open items of `signoff/pending`, runs the project's own tests and ends with a line `N passed, N failed`. CI runs it through `.ci/run`.
 
 `make layout` draws the capacitor array, the hold switches and the high-voltage switch in Magic from the kit's device generators (`layout/core.tcl`), writes `build/layout/carray.gds`, `build/layout/holdcal.gds` and `build/layout/hvswitch.gds`, and prints each cell's DRC error count, netgen LVS result and extraction time. It fails on any DRC error or LVS mismatch, and `make test` runs it first. The switch's well junctions are not drawn devices, so they stay in `circuits/hvswitch_wells.sp`, which is instanced beside the switch. `make pictures` redraws `doc/carray.png`, `doc/holdcal.png` and `doc/hvswitch.png` from the layout.
