@@ -49,8 +49,12 @@ test: rtl layout
 benches/frontend_codes.inc: scripts/frontend_codes.tcl
 	tclsh scripts/frontend_codes.tcl $@
 
+# Controller through the stock OpenROAD flow, with timing at both corners and its power
+flow:
+	tclsh scripts/flow.tcl build/flow
+
 # Parts not built yet, listed in signoff/pending
-model flow:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

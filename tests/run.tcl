@@ -31,6 +31,7 @@ proc run {name command} {
 
 run "measurement scripts" "tclsh tests/scripts.test.tcl"
 run "stress measurement" "tclsh tests/stress.test.tcl"
+run "flow report reading" "tclsh tests/flow.test.tcl"
 run "stress bench control lines" "tclsh tests/stimulus.test.tcl"
 run "simulation entry point" "tclsh tests/sim.test.tcl"
 run "controller in Icarus" "make -s test-ctrl"

@@ -1,0 +1,33 @@
+# Controller constraints
+
+set period 62.5
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+
+# Keep the hold uncertainty small
+# The propagated tree already carries the skew, and 0.5 ns on hold put 73 delay buffers into this block.
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+set_clock_transition 0.3 [get_clocks clk]
+
+# Drive inputs from the top level's buffers
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {rst_n comp}]
+
+# Time the comparator from the falling edge
+# The StrongARM evaluates while the clock is low, and its SR latch settles within a few ns of the
+# falling edge, so its decision gets 10 ns after that edge and holds until the next falling edge.
+set_input_delay -max 10.0 -clock clk -clock_fall [get_ports comp]
+set_input_delay -min 1.0 -clock clk -clock_fall [get_ports comp]
+
+# Time the reset release from the falling edge
+# Reset must be released while the clock is low, as the controller's testbench does.
+set_input_delay -max 10.0 -clock clk -clock_fall [get_ports rst_n]
+set_input_delay -min 1.0 -clock clk -clock_fall [get_ports rst_n]
+
+# Load outputs with a kit buffer and a short wire
+set outputs [all_outputs]
+set_load 0.005 $outputs
+set_output_delay -max [expr {0.2 * $period}] -clock clk $outputs
+set_output_delay -min 0.0 -clock clk $outputs

@@ -83,7 +83,9 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icaru
 
 `make layout` draws the capacitor array, the hold switches and the high-voltage switch in Magic from the kit's device generators (`layout/core.tcl`), writes `build/layout/carray.gds`, `build/layout/holdcal.gds` and `build/layout/hvswitch.gds`, and prints each cell's DRC error count, netgen LVS result and extraction time. It fails on any DRC error or LVS mismatch, and `make test` runs it first. The switch's well junctions are not drawn devices, so they stay in `circuits/hvswitch_wells.sp`, which is instanced beside the switch. `make pictures` redraws `doc/carray.png`, `doc/holdcal.png` and `doc/hvswitch.png` from the layout.
 
-`make model` and `make flow` are not built yet and stop with a message. They are listed in `signoff/pending`.
+`make flow` takes the controller through the stock OpenROAD flow (ORFS, platform sky130hd, configuration and constraints in `flow/`) in `build/flow`, then times the routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time and with a 5 % derate. It prints the routing DRC, antenna and unrouted-net count as `violations`, the worst setup and hold slack at each corner, and the controller's supply current at 16 MHz from the typical power report. It needs `$FLOW_HOME` and takes about 5 minutes and 7 CPU minutes. The flow's own `make lvs` is not used.
+
+`make model` is not built yet and stops with a message. It is listed in `signoff/pending`.
 
 ## Sign-off
 

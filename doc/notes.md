@@ -362,3 +362,27 @@ Each block's shortest bench was run once outside CI, with the drawn core extract
 | ff, 1.98 V, 105 C, resistors and capacitors high | 0.5 LSB | 66.8 uA | 112.8 Ohm | 6.4 ns | +0.015 % | 0.211 mV |
 
 No block stopped working and no row was missed at these crossings. The one failure met on the way was the stall at ss, 1.62 V and 105 C described above, whose case is now the row total_error_slow_hot. The ratio barely moves with the transistor corner, because the array holds no transistor.
+
+## Controller through the OpenROAD flow
+
+`make flow` runs the stock ORFS flow on sky130hd up to the final report, with no GDS stream, since no figure needs it. Yosys reads the SystemVerilog through its built-in slang frontend (SYNTH_HDL_FRONTEND = slang), so no Verilog copy is made. The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a hold margin of 0.1 ns and seed 7. The script then loads the final database and its extracted SPEF in one OpenROAD session per corner, with a 5 % early and late derate.
+
+The comparator and RST_N are timed from the falling edge, 10 ns late at most and 1 ns at least, because the StrongARM decides while the clock is low and reset is released while it is low. Outputs are loaded with 5 fF (a kit buffer and a short wire) and must arrive 12.5 ns before the next rising edge. A clock uncertainty of 0.5 ns on hold, as well as on setup, made the flow insert 73 delay buffers, so the hold uncertainty is 0.05 ns.
+
+| Figure | Value |
+|---|---|
+| Routing DRC, antenna and unrouted nets | 0 |
+| Setup slack, slow / fast | 11.774 ns / 17.558 ns |
+| Hold slack, slow / fast | 0.748 ns / 0.216 ns |
+| Controller current at 16 MHz, typical | 37.50 uA |
+| Die / core | 95.04 um × 95.04 um / 86.48 um × 84.32 um |
+| Cells | 323 logic cells (45 registers), 99 taps, 689 fills |
+| Run time | 298 s, 422 s of CPU on 2 threads |
+
+The worst setup path runs from COMP through the calibration adder into cal_sum. The worst hold check is the falling-edge register cal's own feedback at the fast corner, and the removal of RST_N at that register at the slow corner.
+
+The current comes from report_power with the typical Liberty at 1.8 V and 0.1 transitions per cycle on every data net. The 45 registers change about 65 times in a conversion between them, which is 0.09 for each register and cycle. The clock tree and the registers take 85 % of the 67.5 uW, most of it on every clock edge, so the figure moves little with the activity.
+
+Pin access takes about 65 s (2 CPU minutes) in both global and detailed routing for the 78 unique cell placements, which is most of the flow's time. The rest of the flow takes under a minute.
+
+The row controller_current holds the flow's figure to the 50 uA of the supply budget. The supply goal adds the rows supply_current and controller_current, because a goal reads each row's worst value (spec.NAME) and not the figures that a bench prints.
