@@ -28,8 +28,8 @@ check "smaller hold slack after a larger one is the worst" \
 puts "flow: routing and power reports"
 check "two routing violations are counted" {[flow::drc_count [file join $cases flow_route_drc.rpt]] == 2}
 check "an empty DRC report of a clean route counts none" {[flow::drc_count [variant clean_drc.rpt ""]] == 0}
-check "antenna nets are read from the session log" {[flow::antenna_count [file join $cases flow_typical.log]] == 3}
-check "unrouted nets are read from the session log" {[flow::unrouted_count [file join $cases flow_typical.log]] == 2}
+check "antenna nets are read from the session log" {[flow::antenna_count [file join $cases flow_session.txt]] == 3}
+check "unrouted nets are read from the session log" {[flow::unrouted_count [file join $cases flow_session.txt]] == 2}
 check "total power is the fourth figure of the Total line" \
     {abs([flow::total_power [file join $cases flow_power.rpt]] - 5.042220e-05) < 1e-12}
 
