@@ -377,7 +377,8 @@ The comparator and RST_N are timed from the falling edge, 10 ns late at most and
 | Controller current at 16 MHz, typical | 37.50 uA |
 | Die / core | 95.04 um × 95.04 um / 86.48 um × 84.32 um |
 | Cells | 323 logic cells (45 registers), 99 taps, 689 fills |
-| Run time | 298 s, 422 s of CPU on 2 threads |
+| Run time, `make flow` | 298 s, 422 s of CPU on 2 threads |
+| Run time, flow bench (`signoff sim signoff/carvolt.toml flow`) | 330 s, 467 s of CPU |
 
 The worst setup path runs from COMP through the calibration adder into cal_sum. The worst hold check is the falling-edge register cal's own feedback at the fast corner, and the removal of RST_N at that register at the slow corner.
 
