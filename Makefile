@@ -62,9 +62,9 @@ records: rtl layout
 plots:
 	tclsh scripts/plots.tcl
 
-# Parts not built yet, listed in signoff/pending
+# Controller through the stock OpenROAD flow, with timing at both corners and its power
 flow:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+	tclsh scripts/flow.tcl build/flow
 
 clean:
 	rm -rf build
