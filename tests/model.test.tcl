@@ -145,7 +145,8 @@ set codes {}
 for {set n 0} {$n < 32768} {incr n} {
     lappend codes [quantise [expr {512.0 + 515.0 * sin(2.0 * $pi * 8191 * $n / 32768.0)}]]
 }
-lassign [records::linearity $codes] dnl inl missing
+lassign [records::linearity $codes] low high dnl inl missing
+check "end codes 0 and 1023" {$low == 0 && $high == 1023}
 check "wide code reads DNL +0.5" {abs([lindex $dnl 499] - 0.5) < 0.06}
 check "its neighbours read near 0" {abs([lindex $dnl 498]) < 0.06 && abs([lindex $dnl 500]) < 0.06}
 check "INL steps up by half an LSB across it" {abs([lindex $inl 500] - [lindex $inl 499] - 0.5) < 0.06}
@@ -153,9 +154,16 @@ check "INL of the endpoint fit is zero at the ends" {abs([lindex $inl 0]) < 1e-9
 check "no missing code" {$missing == 0}
 check "worst of a list, either sign" {[records::worst {0.2 -0.7 0.5}] == 0.7 && [records::worst {-0.2 0.7 -0.5}] == 0.7}
 set narrow [lmap code $codes {expr {$code == 300 ? 301 : $code}}]
-lassign [records::linearity $narrow] dnl inl missing
+lassign [records::linearity $narrow] low high dnl inl missing
 check "missing code counted" {$missing == 1 && abs([lindex $dnl 299] + 1.0) < 1e-9}
-check_fails "sine that never clips" {records::linearity [lmap code $codes {expr {min(1000, max(20, $code))}}]}
+set shifted [lmap code $codes {expr {max(1, $code)}}]
+lassign [records::linearity $shifted] low high dnl inl missing
+check "code 0 never reached, the fit starts at 1" {$low == 1 && abs([lindex $dnl 497]) < 0.06 && abs([lindex $dnl 498] - 0.5) < 0.06}
+set unclipped {}
+for {set n 0} {$n < 32768} {incr n} {
+    lappend unclipped [quantise [expr {512.0 + 400.0 * sin(2.0 * $pi * 8191 * $n / 32768.0)}]]
+}
+check_fails "sine that never clips" {records::linearity $unclipped}
 check_fails "code out of range" {records::linearity [lreplace $codes 5 5 1024]}
 
 puts "model: $passed passed, $failed failed"

@@ -114,4 +114,4 @@ Clock. The X and Y reset switches are boosted by a doubler that CLK drives, so C
 
 Pin current. Each sample charges the 150-unit sampling capacitor and the switch's side of BP from zero to VIN, so the pin draws a current in proportion to VIN and the sample rate. At 8.19 V and 1 MS/s it draws PINCURRENT (stress bench, extracted core, ff). Its source must settle the sample within the 219 ns tracking window. The figures were taken with 50 Ohm at the pin.
 
-Reset. A reset asserted while TRACK is high lowers TRACK and raises HOLD at the same moment. The switch turns off more slowly than the hold device turns on, so the pin can see ground for a few nanoseconds through the hold device. Assert RST_N only while the converter is idle or accept that brief load on the rail.
+Reset. RST_N acts at once on every register of the controller. A reset asserted while TRACK is high lowers TRACK and raises HOLD at the same instant, so while the switch turns off the hold device can briefly load the pin. This case has not been simulated on transistors. Assert RST_N while the converter is idle, or allow for a short load on the rail.
