@@ -24,4 +24,6 @@ export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.6
 
 export OR_SEED = 7
-export NUM_CORES ?= 2
+
+# Run on one thread, which took 350 s of CPU against 467 s on two, with the same result
+export NUM_CORES ?= 1

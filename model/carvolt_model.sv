@@ -19,7 +19,7 @@ module carvolt_analog (
 
   localparam int  LEVELS = 5;
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam real STEP_NS = 0.5;
+  localparam real STEP_NS = 1.0;
   localparam real UNSET = -1.0e99;
 
   // Parameters, each set by a block bench at the corner

@@ -61,15 +61,20 @@ module model_tb;
 
   // Drive a coherent sine, cycles periods in count conversions
   // Sample n is taken at R4 of conversion 4 + n, which is where the phase is counted from.
-  // The pin is only read while the switch tracks, so the sine is only computed then.
+  // The pin is only read while the switch tracks, once a nanosecond, so the sine is only
+  // computed then, half a nanosecond ahead of each read.
   task automatic apply_sine(input real middle, input real amplitude, input int cycles, input int samples);
     real start, frequency;
     start = FIRST_R0 + CALIBRATIONS * CONVERSION + 4 * PERIOD;
     frequency = 1.0 * cycles / samples / CONVERSION;
     forever begin
       vin = middle + amplitude * $sin(2.0 * PI * frequency * ($realtime - start));
-      if (dut.analog.track) #0.25;
-      else @(posedge dut.analog.track);
+      if (dut.analog.track) begin
+        #1.0;
+      end else begin
+        @(posedge dut.analog.track);
+        #0.5;
+      end
     end
   endtask
 

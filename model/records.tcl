@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] model.tcl]
 # The histogram's sine runs from 34 mV below ground to 8.23 V, which only the model can take,
 # so that calibration's shift of a code or two still leaves both end codes reached.
 namespace eval records {
-    variable histogram {middle 4.096 amplitude 4.13 cycles 4093 samples 16384}
+    variable histogram {middle 4.096 amplitude 4.13 cycles 16381 samples 65536}
     variable amplitudes {0.01 0.0316 0.1 0.316 0.5 0.708 1.0}
     variable sweep {middle 4.0 amplitude 3.8 cycles 503 samples 1024}
     variable frequencies {13 51 127 251 379 503}

@@ -25,7 +25,7 @@ lappend script \
     "set output '[file join $root doc spectrum.png]'" \
     "set title 'Model output spectrum at tt, 0.2 to 7.8 V sine near 491 kHz, 1,024 samples'" \
     "set xlabel 'Frequency (kHz)'" "set ylabel 'Level (dBFS)'" "set yrange \[-130:0\]" "set xrange \[0:500\]" \
-    "plot '[file join $records spectrum_tt.csv]' using 1:2 with impulses lc rgb '#1f5fa8' notitle" \
+    "plot '[file join $records spectrum_tt.csv]' using 1:2 with lines lc rgb '#1f5fa8' notitle" \
     "unset yrange" "unset xrange"
 
 # Total error against input level
@@ -39,19 +39,22 @@ lappend script \
     "set xlabel 'Input (V)'" "set ylabel 'Error (LSB)'" "set yrange \[-3:3\]" \
     "plot [join $plots {, }]" "unset yrange"
 
-# DNL and INL at each corner
+# DNL at typical over INL at each corner
 set plots {}
 foreach corner $corners {
-    lappend plots "'[file join $records linearity_$corner.csv]' using 1:2 with lines lc rgb '[dict get $colours $corner]' title 'DNL $corner'"
-}
-foreach corner $corners {
-    lappend plots "'[file join $records linearity_$corner.csv]' using 1:3 with lines dt 2 lc rgb '[dict get $colours $corner]' title 'INL $corner'"
+    lappend plots "'[file join $records linearity_$corner.csv]' using 1:3 with lines lc rgb '[dict get $colours $corner]' title '$corner'"
 }
 lappend script \
+    "set terminal pngcairo size 720,560 font 'DejaVu Sans,10'" \
     "set output '[file join $root doc linearity.png]'" \
-    "set title 'Model DNL and INL from a code histogram, endpoint fit'" \
-    "set xlabel 'Code'" "set ylabel 'LSB'" "set xrange \[0:1023\]" \
-    "plot [join $plots {, }]"
+    "set multiplot layout 2,1" \
+    "set title 'Model DNL at tt from a 65,536-sample code histogram'" \
+    "set xlabel ''" "set ylabel 'DNL (LSB)'" "set xrange \[0:1023\]" "set yrange \[-1:1\]" \
+    "plot '[file join $records linearity_tt.csv]' using 1:2 with lines lc rgb '#1f5fa8' notitle" \
+    "set title 'Model INL, endpoint fit'" \
+    "set xlabel 'Code'" "set ylabel 'INL (LSB)'" \
+    "plot [join $plots {, }]" \
+    "unset multiplot"
 
 # Run gnuplot
 set path [file join $root build plots.gp]

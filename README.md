@@ -85,9 +85,11 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icaru
 
 `make layout` draws the capacitor array, the hold switches and the high-voltage switch in Magic from the kit's device generators (`layout/core.tcl`), writes `build/layout/carray.gds`, `build/layout/holdcal.gds` and `build/layout/hvswitch.gds`, and prints each cell's DRC error count, netgen LVS result and extraction time. It fails on any DRC error or LVS mismatch, and `make test` runs it first. The switch's well junctions are not drawn devices, so they stay in `circuits/hvswitch_wells.sp`, which is instanced beside the switch. `make pictures` redraws `doc/carray.png`, `doc/holdcal.png` and `doc/hvswitch.png` from the layout.
 
-`make flow` takes the controller through the stock OpenROAD flow (ORFS, platform sky130hd, configuration and constraints in `flow/`) in `build/flow`, then times the routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time and with a 5 % derate. It prints the routing DRC, antenna and unrouted-net count as `violations`, the worst setup and hold slack at each corner, and the controller's supply current at 16 MHz from the typical power report. It needs `$FLOW_HOME` and takes about 5 minutes and 7 CPU minutes. The flow's own `make lvs` is not used.
+`make flow` takes the controller through the stock OpenROAD flow (ORFS, platform sky130hd, configuration and constraints in `flow/`) in `build/flow`, then times the routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time and with a 5 % derate. It prints the routing DRC, antenna and unrouted-net count as `violations`, the worst setup and hold slack at each corner, and the controller's supply current at 16 MHz from the typical power report. It needs `$FLOW_HOME` and takes about 6 minutes of one core. The flow's own `make lvs` is not used.
 
-`make model` is not built yet and stops with a message. It is listed in `signoff/pending`.
+`make model CORNER=ss` runs the model's parameter bench at one corner through `signoff sim`. Block benches on the extracted core and the schematics (`model/capacitance.sp`, `model/switch.sp`, `model/reference.sp` and the noise bench) give the capacitance of each DAC group, of the sampling capacitor and of the parasitics on X, the switch's on-resistance at five input levels and the fastest rise of BP, each DAC driver's high level, the VREF step of the MSB trial and its settling, the offset that the reset switches leave on X against Y, and the comparator's gain, offset and noise. `model/model.tcl` writes them to `parameters.txt` in the run folder, then runs the real-number model (`model/carvolt_model.sv`, with the controller's own RTL) on a coherent 0.2 to 7.8 V sine of 1,024 samples near 491 kHz and prints `sndr_db`. The agreement bench (`model/agreement.tcl`) converts the convert bench's five levels on the transistors and in the model at the same corner and prints the largest code difference as `error_lsb`.
+
+`make records` runs the records that are too long for CI on the model at tt, ss and ff: a 16,384-sample code histogram for DNL and INL, SNDR against amplitude and frequency, the output spectrum, and the total error at 64 levels from 0.05 to 8.15 V. It writes the tables in `doc/records/`. `make plots` draws the datasheet's plots from them with gnuplot (`apt-get install gnuplot-nox`).
 
 ## Sign-off
 

@@ -378,12 +378,37 @@ The comparator and RST_N are timed from the falling edge, 10 ns late at most and
 | Die / core | 95.04 um × 95.04 um / 86.48 um × 84.32 um |
 | Cells | 323 logic cells (45 registers), 99 taps, 689 fills |
 | Run time, `make flow` | 298 s, 422 s of CPU on 2 threads |
-| Run time, flow bench (`signoff sim signoff/carvolt.toml flow`) | 330 s, 467 s of CPU |
+| Run time, flow bench (`signoff sim signoff/carvolt.toml flow`) | 330 s, 467 s of CPU on 2 threads |
+| Run time, `tclsh scripts/flow.tcl` with NUM_CORES=1 | 350 s, 350 s of CPU, the same figures |
 
 The worst setup path runs from COMP through the calibration adder into cal_sum. The worst hold check is the falling-edge register cal's own feedback at the fast corner, and the removal of RST_N at that register at the slow corner.
 
 The current comes from report_power with the typical Liberty at 1.8 V and 0.1 transitions per cycle on every data net. The 45 registers change about 65 times in a conversion between them, which is 0.09 for each register and cycle. The clock tree and the registers take 85 % of the 67.5 uW, most of it on every clock edge, so the figure moves little with the activity.
 
-Pin access takes about 65 s (2 CPU minutes) in both global and detailed routing for the 78 unique cell placements, which is most of the flow's time. The rest of the flow takes under a minute.
+The flow runs on one thread, because CI's budget counts CPU time and the result is the same. Pin access takes about 65 s (2 CPU minutes on two threads) in both global and detailed routing for the 78 unique cell placements, which is most of the flow's time. The rest of the flow takes under a minute.
 
 The row controller_current holds the flow's figure to the 50 uA of the supply budget. The supply goal adds the rows supply_current and controller_current, because a goal reads each row's worst value (spec.NAME) and not the figures that a bench prints.
+
+## Model and its parameter bench
+
+The model bench (`signoff sim signoff/carvolt.toml model --corner C --samples 0`) simulates the blocks through the corner's header and the netlist that signoff gives it, with the array, the hold devices and the switch extracted, and runs the model on the result. The capacitances come from an ac run at 1 MHz with X at VREF and BP at 4 V. Each array port is held by a 0 V source whose current gives its capacitance to X, and the current of the source on X gives the total. The parasitic capacitance on X is the total less every port, about 0.30 pF at tt and ss, and it holds the preamp's gates, the reset switch and the wiring. The MSB's lift of X in the reference deck is checked against these capacitances to within 2 %, so a broken ac run cannot pass unseen.
+
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| c_b9 (512 units) | 5.124 pF | 6.145 pF | PARAM_FF_CB9 |
+| c_sample (150 units) | 1.501 pF | 1.800 pF | PARAM_FF_CS |
+| c_parasitic on X | 0.302 pF | 0.303 pF | PARAM_FF_CP |
+| switch on-resistance, 0.2 V / 7.8 V | 100.5 / 114.0 Ohm | 104.4 / 186.6 Ohm | PARAM_FF_RON |
+| VREF step of the MSB trial, settling | 8.4 mV, 4.8 ns | 6.7 mV, 7.0 ns | PARAM_FF_VREF |
+| offset left by the reset switches, X against Y | +0.189 mV | +0.220 mV | PARAM_FF_OFFSET |
+| comparator gain, noise at X | 10.2, 0.202 mV | 10.0, 0.165 mV | PARAM_FF_COMP |
+
+These come from the runs of `make records` described below. The on-resistance at 7.8 V and ss reads 186.6 Ohm with a 100 uA load late in the tracking window, above the 139.7 Ohm that the core configuration reads at 8.19 V with an 82 kOhm load. The two benches load the switch differently, and neither figure comes near the 300 Ohm of the plan.
+
+## Model codes on a code edge
+
+The convert bench's levels lie on code edges or halfway between two, 7.8 V being exactly 975.0 LSB, so which way a tie falls is set by the smallest offset. With the plan's parameters, which carry no offset, the model read 974, 24, 737, 262 and 499 (`tests/cases/model_plan.params`, run by hand in Icarus), one code below the transistors at every level. The transistors read a calibration code of 63, not 64, because the reset switches leave X about 0.19 mV above Y at tt. The reference deck now measures that offset (sampling_offset), the model adds it at the sampling instant, and the agreement bench reads no difference at tt, ss and ff.
+
+## Histogram end codes
+
+The first histogram record stopped because the model never gave code 0. The calibration at tt reads a code shift of -1, so DOUT = raw + 1 and the lowest raw code, 0, comes out as 1. With a negative code shift the converter never gives 0, and with a positive one never 1023. The linearity record now takes the end codes from the record and checks that the sine clips at both of them (an end bin at least four times its neighbour). Its sine runs from 34 mV below ground, which only the model can take.
