@@ -10,6 +10,11 @@ Carvolt whole converter, reset, calibration and five DC levels
 .include $ROOT/circuits/latch.sp
 .include $ROOT/circuits/carvolt.sp
 
+* KLU and device bypass
+* Bypass skips the model evaluation of a device whose terminals barely moved. Here it reads the same
+* codes and supply current in about a third less CPU time, but the frontend bench cannot use it.
+.options klu bypass=1
+
 .model carvolt_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/carvolt_ctrl_cosim.vvp"] delay=0.1n
 
 * Timing

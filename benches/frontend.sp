@@ -12,7 +12,8 @@ Carvolt front end, coherent sine near 490 kHz, 128 samples
 * Default tolerances and a 10 ns maximum step
 * About 60 % of the time steps fall within 4 ns of a clock edge, where the doublers in hvswitch and dacdrv
 * switch. The design notes compare this with a run at tighter tolerance. KLU takes a sixth off the run
-* on the extracted core and steps exactly as the default solver does.
+* on the extracted core and steps exactly as the default solver does. Device bypass is left off, because
+* it moves the SFDR by more than 1 dB and the third harmonic by 5 dB.
 .options reltol=1e-3 vntol=1u abstol=1p klu
 
 * Timing

@@ -84,8 +84,44 @@ The first frontend bench took 22 to 25 minutes of one core at tt. Over 10 us at 
 
 The bench now runs at the default tolerances (reltol=1e-3) with a 10 ns maximum step, warms up for one conversion instead of three, and saves only the 13 vectors that the script reads. It takes 610 steps per microsecond, 60 % of them at clock edges, and 481 to 630 s of one core at tt in `signoff sim`, depending on how busy the machine was. The DAC codes first came from behavioural sources that computed them from time alone, which cost 60 % more per iteration than the PWL sources of the generated file, so they were not kept.
 
+On the extracted core the frontend bench slowed to about 25 minutes of one core, because the extracted switch adds time steps and the 1,326 array units cost more at each step. The first 12 us of the tt deck took 118 s of CPU with the default solver and 98 s with KLU, at the same 9,613 time points (the tt deck of `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0`, run by hand with ngspice, extracted core), so the bench uses KLU. The whole bench took 1,290 s of CPU at tt in the same command.
 
-On the extracted core the frontend bench slowed to about 25 minutes of one core, because the extracted switch adds time steps and the 1,326 array units cost more at each step. The first 12 us of the tt deck took 118 s of CPU with the default solver and 98 s with KLU, at the same 9,613 time points (the tt deck of `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0`, run by hand with ngspice, extracted core), so the bench uses KLU.
+## Device bypass and the run time of the transistor benches
+
+The convert bench runs with `.options klu bypass=1`. With bypass, ngspice skips the model evaluation of a device whose terminal voltages and currents moved by less than the tolerance since its last evaluation, and reuses that device's last linearisation. Model evaluation takes most of the run (168 of 213 s of transient analysis in the 12 us frontend run with Gear integration below, by ngspice's `rusage`). In the convert bench bypass leaves every raw code, the calibration offset and every code unchanged, moves the supply current by less than 0.01 % and cuts the CPU time by 37 %:
+
+| Run at tt (extracted core) | KLU | KLU and bypass |
+|---|---|---|
+| CPU time of the three runs | 958 s | 599 s |
+| Raw codes, five levels | 974, 24, 737, 262, 499 | 974, 24, 737, 262, 499 |
+| Calibration raw code and offset | 63 and -1 LSB, four times | 63 and -1 LSB, four times |
+| Supply current, 1.8 V and 27 C | 62.002 uA | 62.000 uA |
+| Supply current, 1.62 V and 27 C | 52.823 uA | 52.823 uA |
+| Supply current, 1.62 V and 105 C | 52.823 uA | 52.821 uA |
+
+Both columns come from `signoff sim signoff/carvolt.toml convert --corner tt --samples 0 -j 1`, which runs the tt corner and the two `at` points of the project's rows, while a second simulation shared the machine. The tt run alone took 243 s of CPU with bypass (its deck run by hand with ngspice). Across the 13 convert runs of `signoff run` this saves about a third of the bench's CPU time.
+
+The frontend bench keeps its settings, because no faster setting leaves its figure in place. Each setting was first tried on the first 12 us of the tt deck of `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0`, run by hand with ngspice on the extracted core. Each run's eleven samples (code plus residue) were compared with a run at reltol=3e-4 and a 1 ns maximum step, after the offset and the part that follows the input's slope were fitted out, because neither moves the SFDR.
+
+| Setting, first 12 us | CPU time | Time points | Sample error against the tighter run |
+|---|---|---|---|
+| Bench settings (reltol=1e-3, 10 ns maximum step, KLU) | 116 s | 9,743 | 0.015 LSB rms |
+| Tighter run (reltol=3e-4, 1 ns maximum step) | 283 s | 22,607 | |
+| Clock, control lines and codes from B sources with 1 ns raised-cosine edges | 115 s | 4,825 | 3.8 LSB rms |
+| Gear integration | 213 s | 13,931 | not compared |
+| Bypass | 61 s | 9,745 | 0.028 LSB rms |
+| Bypass at reltol=5e-4 | 75 s | 12,473 | 0.021 LSB rms |
+
+Sources without breakpoints halve the time points, but each of them costs twice as much, so the CPU time stays the same. They also move the samples by up to 17 LSB: a step may now jump across the start of an edge, so the timing of the TOPRST edge at R4, which sets the sampling instant, is no longer resolved. Gear integration takes more and smaller steps at the same tolerance. The two bypass settings were run in full:
+
+| Frontend, tt (extracted core) | CPU time | SFDR | Second harmonic | Third harmonic |
+|---|---|---|---|---|
+| Bench settings | 1,290 s | 84.71 dB | -84.7 dBc | -99.5 dBc |
+| Bypass | 842 s | 83.39 dB | -83.4 dBc | -94.3 dBc |
+| Bypass at reltol=5e-4 | 802 s | 87.69 dB | -95.5 dBc | -92.3 dBc |
+
+These come from `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0` with each setting in the bench. Bypass alone costs 1.3 dB of SFDR and 5 dB on the third harmonic. With reltol=5e-4 the second harmonic falls by 11 dB and the SFDR rises by 3 dB, as the tighter run on the schematic did (see the next note), so the bench's own figure on the extracted core is also a numerical floor set by the second harmonic. A full run at tighter tolerance on the extracted core was not made. Until it is, you should not read the frontend's SFDR at tt as closer than about 3 dB to the front end's own distortion.
+
 ## Frontend bench tolerance
 
 The bench's own settings were compared with reltol=3e-4 and a 1 ns maximum step, once on the front end as designed and once on a scratch copy with a slowed switch (next note). Both runs are `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0` on the schematic.
