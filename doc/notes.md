@@ -99,7 +99,7 @@ The convert bench runs with `.options klu bypass=1`. With bypass, ngspice skips 
 | Supply current, 1.62 V and 27 C | 52.823 uA | 52.823 uA |
 | Supply current, 1.62 V and 105 C | 52.823 uA | 52.821 uA |
 
-Both columns come from `signoff sim signoff/carvolt.toml convert --corner tt --samples 0 -j 1`, which runs the tt corner and the two `at` points of the project's rows, while a second simulation shared the machine. The tt run alone took 243 s of CPU with bypass (its deck run by hand with ngspice). Across the 13 convert runs of `signoff run` this saves about a third of the bench's CPU time.
+Both columns come from `signoff sim signoff/carvolt.toml convert --corner tt --samples 0 -j 1`, which runs the tt corner and the two `at` points of the project's rows, while a second simulation shared the machine. The tt run alone took 243 s of CPU with bypass (its deck run by hand with ngspice). With bypass, `signoff sim signoff/carvolt.toml convert --corner ss --samples 0 -j 1` reads a total error of 0.5 LSB in all three runs and 48.23 uA, in 634 s of CPU, and the same command at ff reads 0.5 LSB at 1.98 V, 1 LSB at 1.62 V and 80.70 uA, in 663 s. These are the figures of the last `signoff run` on signoff/carvolt.toml without bypass, to the precision recorded there. Across the 13 convert runs of `signoff run` bypass should save about a third of the bench's CPU time.
 
 The frontend bench keeps its settings, because no faster setting leaves its figure in place. Each setting was first tried on the first 12 us of the tt deck of `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0`, run by hand with ngspice on the extracted core. Each run's eleven samples (code plus residue) were compared with a run at reltol=3e-4 and a 1 ns maximum step, after the offset and the part that follows the input's slope were fitted out, because neither moves the SFDR.
 
