@@ -65,9 +65,6 @@ CL0 dout0 0 10f
 CLD done 0 10f
 CLC calibrating 0 10f
 
-* KLU took 12 % off the run at tt on the extracted core, with the same codes
-.options klu
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -431,19 +431,29 @@ The model bench (`signoff sim signoff/carvolt.toml model --corner C --samples 0`
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| c_b9 (512 units) | 5.124 pF | 6.145 pF | PARAM_FF_CB9 |
-| c_sample (150 units) | 1.501 pF | 1.800 pF | PARAM_FF_CS |
-| c_parasitic on X | 0.302 pF | 0.303 pF | PARAM_FF_CP |
-| switch on-resistance, 0.2 V / 7.8 V | 100.5 / 114.0 Ohm | 104.4 / 186.6 Ohm | PARAM_FF_RON |
-| VREF step of the MSB trial, settling | 8.4 mV, 4.8 ns | 6.7 mV, 7.0 ns | PARAM_FF_VREF |
-| offset left by the reset switches, X against Y | +0.189 mV | +0.220 mV | PARAM_FF_OFFSET |
-| comparator gain, noise at X | 10.2, 0.202 mV | 10.0, 0.165 mV | PARAM_FF_COMP |
+| c_b9 (512 units) | 5.124 pF | 6.145 pF | 4.239 pF |
+| c_sample (150 units) | 1.501 pF | 1.800 pF | 1.242 pF |
+| c_parasitic on X | 0.302 pF | 0.303 pF | 0.300 pF |
+| switch on-resistance, 0.2 V / 7.8 V | 100.5 / 114.0 Ohm | 104.4 / 186.6 Ohm | 105.1 / 115.0 Ohm |
+| VREF step of the MSB trial, settling | 8.4 mV, 4.8 ns | 6.7 mV, 7.0 ns | 9.3 mV, 3.7 ns |
+| offset left by the reset switches, X against Y | +0.189 mV | +0.220 mV | +0.060 mV |
+| comparator gain, noise at X | 10.2, 0.202 mV | 10.0, 0.165 mV | 9.9, 0.250 mV |
 
-These come from the runs of `make records` described below. The on-resistance at 7.8 V and ss reads 186.6 Ohm with a 100 uA load late in the tracking window, above the 139.7 Ohm that the core configuration reads at 8.19 V with an 82 kOhm load. The two benches load the switch differently, and neither figure comes near the 300 Ohm of the plan.
+These come from the model bench runs that `make records` made (`signoff sim signoff/carvolt.toml model --corner C --samples 0`, extracted core), which read an SNDR of 59.45, 59.90 and 58.74 dB at tt, ss and ff. The records of the same run, all from the model:
+
+| Record | tt | ss | ff |
+|---|---|---|---|
+| DNL, worst over codes 2 to 1022, 65,536-sample histogram | 0.263 LSB | 0.287 LSB | 0.263 LSB |
+| INL, endpoint fit | 0.240 LSB | 0.184 LSB | 0.257 LSB |
+| Missing codes | 0 | 0 | 0 |
+| Total error, 64 levels from 0.05 to 8.15 V | 0.96 LSB | 0.89 LSB | 1.32 LSB |
+| SNDR at -0.65 dBFS, 12.7 to 491 kHz | 59.2 to 59.5 dB | 59.8 to 60.1 dB | 58.4 to 58.8 dB |
+
+With about 64 samples in a code, the histogram's own counting noise is near 0.12 LSB rms, so most of the DNL shown is that noise. The model holds no mismatch, because the parameter bench runs at the corners only. The on-resistance at 7.8 V and ss reads 186.6 Ohm with a 100 uA load late in the tracking window, above the 139.7 Ohm that the core configuration reads at 8.19 V with an 82 kOhm load. The two benches load the switch differently, and neither figure comes near the 300 Ohm of the plan.
 
 ## Model codes on a code edge
 
-The convert bench's levels lie on code edges or halfway between two, 7.8 V being exactly 975.0 LSB, so which way a tie falls is set by the smallest offset. With the plan's parameters, which carry no offset, the model read 974, 24, 737, 262 and 499 (`tests/cases/model_plan.params`, run by hand in Icarus), one code below the transistors at every level. The transistors read a calibration code of 63, not 64, because the reset switches leave X about 0.19 mV above Y at tt. The reference deck now measures that offset (sampling_offset), the model adds it at the sampling instant, and the agreement bench reads no difference at tt, ss and ff.
+The convert bench's levels lie on code edges or halfway between two, 7.8 V being exactly 975.0 LSB, so which way a tie falls is set by the smallest offset. With the plan's parameters, which carry no offset, the model read 974, 24, 737, 262 and 499 (`tests/cases/model_plan.params`, run by hand in Icarus), one code below the transistors at every level. The transistors read a calibration code of 63, not 64, because the reset switches leave X about 0.19 mV above Y at tt. The reference deck now measures that offset (sampling_offset), the model adds it at the sampling instant, and the agreement bench reads no difference at tt, ss and ff (`signoff sim signoff/carvolt.toml agreement --corner C --samples 0`, extracted core, each corner run once).
 
 ## Histogram end codes
 
