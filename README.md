@@ -12,20 +12,27 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC IP for SKY130 power-man
 
 ## Results
 
-The extracted figures come from the `.ci/run` of commit 42ff866 on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In those runs hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, and signoff prints these rows as met "on the schematic". The schematic figures come from `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). No figure comes from the model, which is not built yet. Rows that are not met stand in `signoff/pending`.
+The figures below come from the `.ci/run` of commit CIRUN on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In that run hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, so signoff prints the transistor rows as met "on the schematic". The model rows come from the real-number model, whose parameters the model bench takes from the same netlists at the same corner. The controller rows come from Icarus and from the OpenROAD flow. The schematic column holds the figures of `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). Rows that are not met stand in `signoff/pending`.
 
-| Row | Limit | Schematic | Extracted core | Status |
+| Row | Limit | Schematic | Extracted core, model or flow | Status |
 |---|---|---|---|---|
 | Total error, five levels, tt, ss, ff | within 3 LSB | 0.5, 0.5, 0.5 LSB | 0.5, 0.5, 0.5 LSB | met |
 | Total error at typical | within 1.5 LSB | 0.5 LSB | 0.5 LSB | met |
 | Total error, 8 mismatch samples at tt | within 3 LSB | 0.5 to 1.0 LSB (array and hold pair extracted) | 0.5 to 1.0 LSB | met |
-| Supply current at 1 MS/s, tt | 300 uA | 54.6 uA | 62.0 uA (48.2 at ss, 80.7 at ff) | met |
-| Front-end SFDR, tt, ss, ff | at least 62 dB | 86.2, 90.1, 88.6 dB | 84.7, 85.4, 84.2 dB | met |
+| Supply current at 1 MS/s, tt | 300 uA | 54.6 uA | 62.0 uA | met |
+| Front-end SFDR, tt, ss, ff | at least 62 dB | 86.2, 90.1, 88.6 dB | SFDRROW | met |
 | g5v0d10v5 gate to channel and body, ff | 5.5 V | 4.48 V | 4.48 V (level shifter in dacdrv) | met |
 | g5v0d10v5 drain to source, ff | 10.5 V | 8.81 V | 8.61 V (gate pull-down of the switch) | met |
 | Comparator noise at X, estimate from .noise, tt, ss, ff | 0.35 mV | 0.202, 0.165, 0.250 mV | the same, preamp and latch are schematics | met |
-| SNDR, model | at least 55 dB | | | open, no model yet |
-| Model agreement | within 1 LSB | | | open, no model yet |
+| SNDR, model, tt, ss, ff | at least 55 dB | | 59.45, 59.90, 58.74 dB | met, and the 58 dB stretch row too |
+| Model against transistors, five levels, tt, ss, ff | within 1 LSB | | 0, 0, 0 LSB | met |
+| Controller bench around the model, failed checks | 0 | | 0 of 698 | met |
+| Controller outputs unknown after reset, Icarus | 0 | | 0 | met |
+| Routing, DRC and antenna violations, OpenROAD flow | 0 | | 0 | met |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 | | 11.774 and 0.748 ns | met |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 | | 17.558 and 0.216 ns | met |
+| Controller current at 16 MHz (project row) | 50 uA | | 37.5 uA | met |
+| Supply current with the controller's share (project goal) | 300 uA | | 99.5 uA | met |
 | Calibration code shift (project row), tt, ss, ff and mismatch | 15 LSB | 1 LSB | 1 LSB, 0 to 1 in the mismatch run | met |
 | Total error at ff, 1.62 V, 105 C (project row) | within 3 LSB | 0.5 LSB (`make sim`) | 1.0 LSB | met |
 | Total error at ss, 1.62 V, 105 C (project row) | within 3 LSB | 0.5 LSB (8.1 V first level) | 0.5 LSB | met |
@@ -34,7 +41,7 @@ The extracted figures come from the `.ci/run` of commit 42ff866 on a clean clone
 | 1.8 V device stress, ff (project row) | 1.98 V | 2.44 V | 2.33 V (preamp input pair, drain to body) | out of reach after three attempts |
 | Pin current at 8.19 V, ff (project row) | 13 uA | 11.5 uA | 13.79 uA | out of reach after three attempts |
 
-The drawn cells are also held alone in `signoff/core.toml`, which passed whole in the same run (SIGNOFF PASS), with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match for all three cells and both planted faults caught.
+The drawn cells are also held alone in `signoff/core.toml`, which passed whole in the same run (SIGNOFF PASS), with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match for all three cells and both planted faults caught. The two planted faults of `signoff/carvolt.toml` were caught in the same run: a DAC driver powered from VDD instead of VREF (`tests/faults/dac_bit8_on_vdd.patch`), which takes the model's SNDR to 16.6 dB at tt, and the offset correction's sign (`tests/faults/offset_sign.patch`), which the controller bench catches.
 
 | Row (extracted cell alone) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -42,9 +49,11 @@ The drawn cells are also held alone in `signoff/core.toml`, which passed whole i
 | BP from 8.19 V to within 2 mV after HOLD rises | 31.25 ns | 6.1 ns | 9.0 ns | 4.6 ns |
 | DAC over sampling capacitance, error from 1024/150 | within 0.05 % | +0.019 % | +0.015 % | +0.023 % |
 
-The 1.8 V device row equals the highest supply, so every CMOS output that a fast input edge pushes past its rail, and every stack node that floats between two off devices, misses it. The pin current is set by everything on BP that the pin charges each sample: the 150 sampling units and their landing coupling alone draw 10.2 uA at ff. Both rows carry three recorded attempts (`out_of_reach` in `signoff/carvolt.toml`, and the design notes).
+The 1.8 V device row equals the highest supply, so every CMOS output that a fast input edge pushes past its rail, and every stack node that floats between two off devices, misses it. The pin current is set by everything on BP that the pin charges each sample: the 150 sampling units and their landing coupling alone draw 10.2 uA at ff. Both rows carry three recorded attempts (`doc/attempts/`, named by `out_of_reach` in `signoff/carvolt.toml`).
 
-The whole `.ci/run` took 29.9 minutes on 8 cores and 162.5 minutes of CPU (user and system). The longest bench is the frontend bench, about 25 minutes of one core at each corner on the extracted core, and a convert run takes about 6 to 9 minutes of one core. By its CPU time the run needs about 81 minutes of two cores, inside CI's two-hour limit. This is an estimate, and no run was made on two cores.
+CIRUNTIME
+
+The datasheet (`doc/datasheet.md`) gives the same figures with the model's records: linearity, SNDR against amplitude and frequency, and the total error over the range.
 
 ## Blocks
 

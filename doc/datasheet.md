@@ -78,17 +78,71 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 
 ## Electrical characteristics
 
-RESULTS_TABLE
+Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means the switch, the hold devices, the capacitor array and the kit's standard cells simulated from their Magic extraction, with dacdrv, the preamp and the latch as schematics. Unless noted, the figures come from the CI run of commit CIRUN (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Resolution | | 10 bits | | |
+| Full scale | VREF = 1.2 V | 8.192 V, 8.0 mV a code | | design |
+| Total error after calibration | five levels 0.2 to 7.8 V, tt, ss, ff | 0.5 LSB at each | 3 LSB | extracted |
+| Total error after calibration | tt | 0.5 LSB | 1.5 LSB | extracted |
+| Total error after calibration | 8 mismatch samples at tt | 0.5 to 1.0 LSB | 3 LSB | extracted |
+| Total error after calibration | ff at 1.62 V and 105 C, ss at 1.62 V and 105 C | 1.0, 0.5 LSB | 3 LSB | extracted |
+| Total error after calibration | 64 levels 0.05 to 8.15 V, tt, ss, ff | 0.96, 0.89, 1.32 LSB | | model, `make records` |
+| Calibration code shift | tt, ss, ff and 8 mismatch samples | 1 LSB at most | 15 LSB | extracted |
+| SNDR | 0.2 to 7.8 V sine near 491 kHz, tt, ss, ff | 59.45, 59.90, 58.74 dB | 55 dB (58 dB stretch) | model |
+| Model against transistors | five levels, tt, ss, ff | 0 LSB | 1 LSB | model and extracted |
+| DNL, INL | 65,536-sample histogram, tt, ss, ff | 0.29 LSB, 0.26 LSB at most | | model, `make records` |
+| Front-end SFDR | 0.2 to 7.8 V sine near 490 kHz, 128 samples, tt, ss, ff | SFDRROW | 62 dB | extracted |
+| Comparator noise at X | tt, ss, ff | 0.202, 0.165, 0.250 mV rms | 0.35 mV | estimate from .noise, schematic |
+| Supply current at 1 MS/s | tt, reference current excluded | 62.0 uA | 300 uA | extracted |
+| Supply current with the controller | tt, controller from the flow's power report | 99.5 uA | 300 uA | extracted and flow |
+| Largest g5v0d10v5 gate-to-channel voltage | ff at -40 and 105 C, 0 to 8.19 V | 4.48 V | 5.5 V | extracted |
+| Largest g5v0d10v5 drain-to-source voltage | ff at -40 and 105 C, 0 to 8.19 V | 8.61 V | 10.5 V | extracted |
+| Largest voltage on a 1.8 V device | ff at -40 and 105 C, 0 to 8.19 V | 2.33 V | 1.98 V (project row) | extracted, unmet |
+| Pin current at 8.19 V | ff, 1 MS/s | 13.79 uA | 13 uA (project row) | extracted, unmet |
+| Lowest BP and lowest DAC bottom plate | ff from power-up, 0 to 8.19 V | -0.076 V, -0.227 V | -0.3 V (project rows) | extracted |
+| Switch on-resistance at 8.19 V | tt, ss, ff | 113.4, 139.7, 115.1 Ohm | 300 Ohm | extracted cell alone |
+| Hold settling of BP from 8.19 V to 2 mV | tt, ss, ff | 6.1, 9.0, 4.6 ns | 31.25 ns | extracted cell alone |
+| DAC over sampling capacitance, error from 1024/150 | tt, ss, ff | +0.019, +0.015, +0.023 % | 0.05 % | extracted cell alone |
+| Controller timing slack, 5 % derate | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), setup and hold | 11.77 and 0.75 ns, 17.56 and 0.22 ns | 0 ns | flow |
+
+The 1.8 V device row and the pin current row are the project's own and are unmet after three recorded attempts each (`doc/attempts/`).
 
 ## Supply current by block
 
-BLOCK_TABLE
+The table splits the supply current at 1 MS/s over the blocks, averaged over the five conversions of the convert bench at tt, with the drawn core and the kit's standard cells extracted. It comes from one run of the convert bench's tt deck with a sense source in each block's VDD line, outside CI. The controller's share comes from the flow's power report at 16 MHz (typical Liberty, 1.8 V), because the transistor benches run the controller in d_cosim.
+
+| Block | Current |
+|---|---|
+| preamp and its bias | 48.2 uA |
+| hvswitch boost and phase logic | 8.0 uA |
+| clock buffers | 2.3 uA |
+| dacdrv from VDD (reset-gate doubler, predrivers) | 1.4 uA |
+| latch, SR latch and output stage | 1.4 uA |
+| control-line buffers and latch clock gate | 0.6 uA |
+| output buffers | 0.2 uA |
+| Sum on transistors | 62.0 uA |
+| controller, from the flow | 37.5 uA |
+| Total | 99.5 uA |
+
+VREF delivered 10.3 uA in the same run, mostly the DAC's charge, which is not part of the supply current.
 
 ## Model records
 
 The real-number model (`model/carvolt_model.sv`) runs the controller's own RTL around an analog model whose parameters come from block benches at the same corner: the capacitance of each DAC group, of the sampling capacitor and of the parasitics on the top plate, the switch's on-resistance over the input range, each DAC driver's high level, the reference step and its settling, the offset left by the reset switches, and the comparator's gain, offset and noise. The records below are too long for CI and come from `make records` (tables in `doc/records/`) and `make plots`.
 
-RECORDS_TABLE
+| Record (model) | tt | ss | ff |
+|---|---|---|---|
+| SNDR, 0.2 to 7.8 V sine near 491 kHz, 1,024 samples | 59.45 dB | 59.90 dB | 58.74 dB |
+| SNDR from 12.7 to 491 kHz at -0.65 dBFS | 59.2 to 59.7 dB | 59.9 to 60.1 dB | 58.4 to 58.9 dB |
+| SNDR at -6.67 dBFS and -20.65 dBFS | 53.5, 39.2 dB | 54.1, 40.0 dB | 52.9, 38.4 dB |
+| DNL, worst, 65,536-sample histogram | 0.26 LSB | 0.29 LSB | 0.26 LSB |
+| INL, worst, endpoint fit | 0.24 LSB | 0.18 LSB | 0.26 LSB |
+| Missing codes | 0 | 0 | 0 |
+| Total error, 64 levels from 0.05 to 8.15 V | 0.96 LSB | 0.89 LSB | 1.32 LSB |
+
+The histogram holds about 64 samples a code, so its own counting noise is near 0.12 LSB rms. With a code shift of -1 in calibration, as every corner reads, code 0 is never given. With a positive code shift code 1023 would never be given. The model holds no mismatch.
 
 ![Model output spectrum](spectrum.png)
 
@@ -98,7 +152,14 @@ RECORDS_TABLE
 
 ## Layout
 
-LAYOUT_TEXT
+The drawn core is the capacitor array, the hold and calibration devices and the high-voltage switch, each drawn by `make layout` with zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match. dacdrv, the preamp and the latch are schematics, and the controller has been through the OpenROAD flow as a separate block.
+
+| Cell | Width | Height | Area |
+|---|---|---|---|
+| carray | 199.7 um | 147.3 um | 0.029 mm2 |
+| hvswitch | 220.9 um | 83.7 um | 0.018 mm2 |
+| holdcal | 8.2 um | 10.3 um | 84 um2 |
+| carvolt_ctrl (routed, flow) | 95.0 um | 95.0 um | 0.009 mm2 |
 
 ![Capacitor array](carray.png)
 
@@ -108,10 +169,10 @@ LAYOUT_TEXT
 
 ## Integration notes
 
-VREF. The DAC inverters run from VREF, and dacdrv carries 100 pF of decoupling on it. The converter was simulated with VREF driven through 10 Ohm and 2 nH, which with the 100 pF forms a damped network of about 1 ns. The MSB trial draws VREFSTEP from that network, and the droop settles with a time constant of VREFTAU, well inside the 31 ns before the decision (model bench, extracted core, tt). A reference with more source impedance lengthens that settling and must still settle the worst step within the half cycle. The reference current is not part of the supply current above.
+VREF. The DAC inverters run from VREF, and dacdrv carries 100 pF of decoupling on it. The converter was simulated with VREF driven through 10 Ohm and 2 nH, which with the 100 pF forms a damped network of about 1 ns. The MSB trial draws 8.4 mV from that network, and the droop settles with a time constant of 4.8 ns, well inside the 31 ns before the decision (model bench, extracted core, tt). A reference with more source impedance lengthens that settling and must still settle the worst step within the half cycle. The reference current is not part of the supply current above.
 
 Clock. The X and Y reset switches are boosted by a doubler that CLK drives, so CLK must run for at least 0.5 us before RST_N rises. With the clock started only at the release, the reset gate reached 2.70 V at the first sample at ss and -40 C against the 2.6 V that the switch needs (`make sim CLOCK=release`, one run, schematic).
 
-Pin current. Each sample charges the 150-unit sampling capacitor and the switch's side of BP from zero to VIN, so the pin draws a current in proportion to VIN and the sample rate. At 8.19 V and 1 MS/s it draws PINCURRENT (stress bench, extracted core, ff). Its source must settle the sample within the 219 ns tracking window. The figures were taken with 50 Ohm at the pin.
+Pin current. Each sample charges the 150-unit sampling capacitor and the switch's side of BP from zero to VIN, so the pin draws a current in proportion to VIN and the sample rate. At 8.19 V and 1 MS/s it draws 13.79 uA at ff and 105 C (stress bench, extracted core), more than the 13 uA that the project aims at. Its source must settle the sample within the 219 ns tracking window. The figures were taken with 50 Ohm at the pin.
 
 Reset. RST_N acts at once on every register of the controller. A reset asserted while TRACK is high lowers TRACK and raises HOLD at the same instant, so while the switch turns off the hold device can briefly load the pin. This case has not been simulated on transistors. Assert RST_N while the converter is idle, or allow for a short load on the rail.

@@ -101,7 +101,7 @@ The convert bench runs with `.options klu bypass=1`. With bypass, ngspice skips 
 
 Both columns come from `signoff sim signoff/carvolt.toml convert --corner tt --samples 0 -j 1`, which runs the tt corner and the two `at` points of the project's rows, while a second simulation shared the machine. The tt run alone took 243 s of CPU with bypass (its deck run by hand with ngspice). With bypass, `signoff sim signoff/carvolt.toml convert --corner ss --samples 0 -j 1` reads a total error of 0.5 LSB in all three runs and 48.23 uA, in 634 s of CPU, and the same command at ff reads 0.5 LSB at 1.98 V, 1 LSB at 1.62 V and 80.70 uA, in 663 s. These are the figures of the last `signoff run` on signoff/carvolt.toml without bypass, to the precision recorded there. Across the 13 convert runs of `signoff run` bypass should save about a third of the bench's CPU time.
 
-The frontend bench keeps its settings, because no faster setting leaves its figure in place. Each setting was first tried on the first 12 us of the tt deck of `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0`, run by hand with ngspice on the extracted core. Each run's eleven samples (code plus residue) were compared with a run at reltol=3e-4 and a 1 ns maximum step, after the offset and the part that follows the input's slope were fitted out, because neither moves the SFDR.
+No faster setting of the frontend bench leaves its figure within 0.5 dB. Each setting was first tried on the first 12 us of the tt deck of `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0`, run by hand with ngspice on the extracted core. Each run's eleven samples (code plus residue) were compared with a run at reltol=3e-4 and a 1 ns maximum step, after the offset and the part that follows the input's slope were fitted out, because neither moves the SFDR.
 
 | Setting, first 12 us | CPU time | Time points | Sample error against the tighter run |
 |---|---|---|---|
@@ -121,6 +121,8 @@ Sources without breakpoints halve the time points, but each of them costs twice 
 | Bypass at reltol=5e-4 | 802 s | 87.69 dB | -95.5 dBc | -92.3 dBc |
 
 These come from `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0` with each setting in the bench. Bypass alone costs 1.3 dB of SFDR and 5 dB on the third harmonic. With reltol=5e-4 the second harmonic falls by 11 dB and the SFDR rises by 3 dB, as the tighter run on the schematic did (see the next note), so the bench's own figure on the extracted core is also a numerical floor set by the second harmonic. A full run at tighter tolerance on the extracted core was not made. Until it is, you should not read the frontend's SFDR at tt as closer than about 3 dB to the front end's own distortion.
+
+The whole CI run with bypass in the convert bench alone took 182.3 minutes of CPU (`.ci/run` of commit 738d91d on a clean clone), over the 180 minutes that CI allows, with the three frontend runs at 1,396 to 1,561 s each on the loaded machine. The frontend bench therefore also runs with bypass, at the default tolerance. It reads 1.3 dB lower than before at tt, so it errs on the low side of the 62 dB limit, and its samples stay within 0.028 LSB rms of the tighter run. Bypass at reltol=5e-4 was also run at ss (`ngspice -b` on the ss deck of that CI run, with the option changed): 84.92 dB against 85.42 dB, in 1,157 s of CPU, which saves too little at ss to pay for the tighter tolerance.
 
 ## Frontend bench tolerance
 
@@ -447,7 +449,7 @@ These come from the model bench runs that `make records` made (`signoff sim sign
 | INL, endpoint fit | 0.240 LSB | 0.184 LSB | 0.257 LSB |
 | Missing codes | 0 | 0 | 0 |
 | Total error, 64 levels from 0.05 to 8.15 V | 0.96 LSB | 0.89 LSB | 1.32 LSB |
-| SNDR at -0.65 dBFS, 12.7 to 491 kHz | 59.2 to 59.5 dB | 59.8 to 60.1 dB | 58.4 to 58.8 dB |
+| SNDR at -0.65 dBFS, 12.7 to 491 kHz | 59.2 to 59.7 dB | 59.9 to 60.1 dB | 58.4 to 58.9 dB |
 
 With about 64 samples in a code, the histogram's own counting noise is near 0.12 LSB rms, so most of the DNL shown is that noise. The model holds no mismatch, because the parameter bench runs at the corners only. The on-resistance at 7.8 V and ss reads 186.6 Ohm with a 100 uA load late in the tracking window, above the 139.7 Ohm that the core configuration reads at 8.19 V with an 82 kOhm load. The two benches load the switch differently, and neither figure comes near the 300 Ohm of the plan.
 
