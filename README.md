@@ -12,7 +12,7 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC IP for SKY130 power-man
 
 ## Results
 
-The figures below come from the `.ci/run` of commit CIRUN on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In that run hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, so signoff prints the transistor rows as met "on the schematic". The model rows come from the real-number model, whose parameters the model bench takes from the same netlists at the same corner. The controller rows come from Icarus and from the OpenROAD flow. The schematic column holds the figures of `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). Rows that are not met stand in `signoff/pending`.
+The figures below come from the `.ci/run` of commit e0b2a6f on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In that run hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, so signoff prints the transistor rows as met "on the schematic". The model rows come from the real-number model, whose parameters the model bench takes from the same netlists at the same corner. The controller rows come from Icarus and from the OpenROAD flow. The schematic column holds the figures of `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Schematic | Extracted core, model or flow | Status |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ The figures below come from the `.ci/run` of commit CIRUN on a clean clone of th
 | Total error at typical | within 1.5 LSB | 0.5 LSB | 0.5 LSB | met |
 | Total error, 8 mismatch samples at tt | within 3 LSB | 0.5 to 1.0 LSB (array and hold pair extracted) | 0.5 to 1.0 LSB | met |
 | Supply current at 1 MS/s, tt | 300 uA | 54.6 uA | 62.0 uA | met |
-| Front-end SFDR, tt, ss, ff | at least 62 dB | 86.2, 90.1, 88.6 dB | SFDRROW | met |
+| Front-end SFDR, tt, ss, ff | at least 62 dB | 86.2, 90.1, 88.6 dB | 83.39, 82.52, 84.32 dB (with device bypass, which reads low) | met |
 | g5v0d10v5 gate to channel and body, ff | 5.5 V | 4.48 V | 4.48 V (level shifter in dacdrv) | met |
 | g5v0d10v5 drain to source, ff | 10.5 V | 8.81 V | 8.61 V (gate pull-down of the switch) | met |
 | Comparator noise at X, estimate from .noise, tt, ss, ff | 0.35 mV | 0.202, 0.165, 0.250 mV | the same, preamp and latch are schematics | met |
@@ -41,7 +41,7 @@ The figures below come from the `.ci/run` of commit CIRUN on a clean clone of th
 | 1.8 V device stress, ff (project row) | 1.98 V | 2.44 V | 2.33 V (preamp input pair, drain to body) | out of reach after three attempts |
 | Pin current at 8.19 V, ff (project row) | 13 uA | 11.5 uA | 13.79 uA | out of reach after three attempts |
 
-The drawn cells are also held alone in `signoff/core.toml`, which passed whole in the same run (SIGNOFF PASS), with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match for all three cells and both planted faults caught. The two planted faults of `signoff/carvolt.toml` were caught in the same run: a DAC driver powered from VDD instead of VREF (`tests/faults/dac_bit8_on_vdd.patch`), which takes the model's SNDR to 16.6 dB at tt, and the offset correction's sign (`tests/faults/offset_sign.patch`), which the controller bench catches.
+The drawn cells are also held alone in `signoff/core.toml`, which passed whole in the same run (SIGNOFF PASS), with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match for all three cells and both planted faults caught. The two planted faults of `signoff/carvolt.toml` were caught in the same run: a DAC driver powered from VDD instead of VREF (`tests/faults/dac_bit8_on_vdd.patch`), which took the model's SNDR to 16.6 dB at tt in a `signoff sim` run of a patched copy, and the offset correction's sign (`tests/faults/offset_sign.patch`), which the controller bench catches.
 
 | Row (extracted cell alone) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The drawn cells are also held alone in `signoff/core.toml`, which passed whole i
 
 The 1.8 V device row equals the highest supply, so every CMOS output that a fast input edge pushes past its rail, and every stack node that floats between two off devices, misses it. The pin current is set by everything on BP that the pin charges each sample: the 150 sampling units and their landing coupling alone draw 10.2 uA at ff. Both rows carry three recorded attempts (`doc/attempts/`, named by `out_of_reach` in `signoff/carvolt.toml`).
 
-CIRUNTIME
+e0b2a6fTIME
 
 The datasheet (`doc/datasheet.md`) gives the same figures with the model's records: linearity, SNDR against amplitude and frequency, and the total error over the range.
 

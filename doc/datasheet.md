@@ -78,7 +78,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 
 ## Electrical characteristics
 
-Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means the switch, the hold devices, the capacitor array and the kit's standard cells simulated from their Magic extraction, with dacdrv, the preamp and the latch as schematics. Unless noted, the figures come from the CI run of commit CIRUN (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
+Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means the switch, the hold devices, the capacitor array and the kit's standard cells simulated from their Magic extraction, with dacdrv, the preamp and the latch as schematics. Unless noted, the figures come from the CI run of commit e0b2a6f (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ Each figure gives its limit, the corners it covers and what it comes from. "Extr
 | SNDR | 0.2 to 7.8 V sine near 491 kHz, tt, ss, ff | 59.45, 59.90, 58.74 dB | 55 dB (58 dB stretch) | model |
 | Model against transistors | five levels, tt, ss, ff | 0 LSB | 1 LSB | model and extracted |
 | DNL, INL | 65,536-sample histogram, tt, ss, ff | 0.29 LSB, 0.26 LSB at most | | model, `make records` |
-| Front-end SFDR | 0.2 to 7.8 V sine near 490 kHz, 128 samples, tt, ss, ff | SFDRROW | 62 dB | extracted |
+| Front-end SFDR | 0.2 to 7.8 V sine near 490 kHz, 128 samples, tt, ss, ff | 83.39, 82.52, 84.32 dB | 62 dB | extracted |
 | Comparator noise at X | tt, ss, ff | 0.202, 0.165, 0.250 mV rms | 0.35 mV | estimate from .noise, schematic |
 | Supply current at 1 MS/s | tt, reference current excluded | 62.0 uA | 300 uA | extracted |
 | Supply current with the controller | tt, controller from the flow's power report | 99.5 uA | 300 uA | extracted and flow |

@@ -124,6 +124,8 @@ These come from `signoff sim signoff/carvolt.toml frontend --corner tt --samples
 
 The whole CI run with bypass in the convert bench alone took 182.3 minutes of CPU (`.ci/run` of commit 738d91d on a clean clone), over the 180 minutes that CI allows, with the three frontend runs at 1,396 to 1,561 s each on the loaded machine. The frontend bench therefore also runs with bypass, at the default tolerance. It reads 1.3 dB lower than before at tt, so it errs on the low side of the 62 dB limit, and its samples stay within 0.028 LSB rms of the tighter run. Bypass at reltol=5e-4 was also run at ss (`ngspice -b` on the ss deck of that CI run, with the option changed): 84.92 dB against 85.42 dB, in 1,157 s of CPU, which saves too little at ss to pay for the tighter tolerance.
 
+With bypass in both benches the whole CI run took 144.0 minutes of CPU and 23.1 minutes on 8 cores (`.ci/run` of commit e0b2a6f on a clean clone). The frontend runs took 852 to 887 s each and read 83.39, 82.52 and 84.32 dB at tt, ss and ff, against 84.71, 85.42 and 84.17 dB without bypass in the run of commit 738d91d. The ss figure fell by 2.9 dB, again on the low side. A tighter-tolerance run of the whole tt deck on the extracted core was started and stopped after 22 minutes of CPU, unfinished, so how far the front end's own distortion lies below the bench's numerical floor on the extracted core is not known.
+
 ## Frontend bench tolerance
 
 The bench's own settings were compared with reltol=3e-4 and a 1 ns maximum step, once on the front end as designed and once on a scratch copy with a slowed switch (next note). Both runs are `signoff sim signoff/carvolt.toml frontend --corner tt --samples 0` on the schematic.
@@ -452,6 +454,10 @@ These come from the model bench runs that `make records` made (`signoff sim sign
 | SNDR at -0.65 dBFS, 12.7 to 491 kHz | 59.2 to 59.7 dB | 59.9 to 60.1 dB | 58.4 to 58.9 dB |
 
 With about 64 samples in a code, the histogram's own counting noise is near 0.12 LSB rms, so most of the DNL shown is that noise. The model holds no mismatch, because the parameter bench runs at the corners only. The on-resistance at 7.8 V and ss reads 186.6 Ohm with a 100 uA load late in the tracking window, above the 139.7 Ohm that the core configuration reads at 8.19 V with an 82 kOhm load. The two benches load the switch differently, and neither figure comes near the 300 Ohm of the plan.
+
+## Reference deck lifted X above VDD
+
+The first reference deck dropped the MSB and lifted every other group in the same instant, to read each driver's high level. Bits 9 to 7 fall only a few nanoseconds after their input, once their predriver's poly pull-up has charged the inverter gate, so the other 511 units rose while the MSB still stood at VREF. X rose to 2.33 V at ss and -40 C, B9 was pushed to 1.6 V, above its own VREF rail, and B5 still read 1.5 mV low 30 ns later (the ss deck of the model bench, run by hand with its waveforms written out). No conversion does this, because a rejected trial lowers one bit and lifts only the next, smaller one. The deck now drops the MSB at 1105 ns and lifts the other groups at 1125 ns, once B9 has reached ground. X then stays between 1.2 and 1.71 V, and every level reads within 0.3 mV of VREF at ss (`signoff sim signoff/carvolt.toml model --corner ss --samples 0`, 59.94 dB). The records and the figures of the CI run of commit e0b2a6f come from the first deck.
 
 ## Model codes on a code edge
 
