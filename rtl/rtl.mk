@@ -19,9 +19,9 @@ $(RTL_COSIM): rtl/carvolt_ctrl_cosim.sv $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s carvolt_ctrl_cosim -o $@ $^
 
 # Run the self-checking testbench
-$(RTL_BUILD)/ctrl_tb.vvp: tests/ctrl_tb.sv $(RTL_SOURCES)
+$(RTL_BUILD)/ctrl_tb.vvp: tests/ctrl_tb.sv $(RTL_SOURCES) tests/timing_table.svh
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s ctrl_tb -o $@ $^
+	$(IVERILOG) -g2012 -Wall -I tests -s ctrl_tb -o $@ $(filter %.sv,$^)
 
 test-ctrl: $(RTL_BUILD)/ctrl_tb.vvp
 	$(VVP) -n $< | tee $(RTL_BUILD)/ctrl_tb.log

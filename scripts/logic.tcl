@@ -70,9 +70,9 @@ proc logic::main {} {
     foreach source $sources {
         lappend files [file join $root $source]
     }
-    puts "logic: iverilog -g2012 -Wall -s logic_tb $sources"
+    puts "logic: iverilog -g2012 -Wall -I tests -s logic_tb $sources"
     file delete -force $binary
-    logic::execute iverilog [list iverilog -g2012 -Wall -s logic_tb -o $binary {*}$files] \
+    logic::execute iverilog [list iverilog -g2012 -Wall -I [file join $root tests] -s logic_tb -o $binary {*}$files] \
         [file join $folder compile.log]
     if {![file exists $binary]} {
         error "iverilog wrote no $binary"

@@ -171,7 +171,7 @@ The drawn core is the capacitor array, the hold and calibration devices and the 
 
 VREF. The DAC inverters run from VREF, and dacdrv carries 100 pF of decoupling on it. The converter was simulated with VREF driven through 10 Ohm and 2 nH, which with the 100 pF forms a damped network of about 1 ns. The MSB trial draws 8.4 mV from that network, and the droop settles with a time constant of 4.8 ns, well inside the 31 ns before the decision (model bench, extracted core, tt). A reference with more source impedance lengthens that settling and must still settle the worst step within the half cycle. The reference current is not part of the supply current above.
 
-Clock. The X and Y reset switches are boosted by a doubler that CLK drives, so CLK must run for at least 0.5 us before RST_N rises. With the clock started only at the release, the reset gate reached 2.70 V at the first sample at ss and -40 C against the 2.6 V that the switch needs (`make sim CLOCK=release`, one run, schematic).
+Clock. The X and Y reset switches are boosted by a doubler that CLK drives, so CLK must run for at least 0.5 us before RST_N rises. With the clock started only at the release, the reset gate reached 2.70 V at the first sample at ss and -40 C against the 2.6 V that the switch needs (`make sim CORNER=ss VDD=1.62 TEMP=-40 CLOCK=release`, one run, extracted array and hold devices with the switch as a schematic).
 
 Pin current. Each sample charges the 150-unit sampling capacitor and the switch's side of BP from zero to VIN, so the pin draws a current in proportion to VIN and the sample rate. At 8.19 V and 1 MS/s it draws 13.79 uA at ff and 105 C (stress bench, extracted core), more than the 13 uA that the project aims at. Its source must settle the sample within the 219 ns tracking window. The figures were taken with 50 Ohm at the pin.
 
