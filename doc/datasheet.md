@@ -88,11 +88,11 @@ Each figure gives its limit, the corners it covers and what it comes from. "Extr
 | Total error after calibration | tt | 0.5 LSB | 1.5 LSB | extracted |
 | Total error after calibration | 8 mismatch samples at tt | 0.5 to 1.0 LSB | 3 LSB | extracted |
 | Total error after calibration | ff at 1.62 V and 105 C, ss at 1.62 V and 105 C | 1.0, 0.5 LSB | 3 LSB | extracted |
-| Total error after calibration | 64 levels 0.05 to 8.15 V, tt, ss, ff | 0.96, 0.89, 1.32 LSB | | model, `make records` |
+| Total error after calibration | 64 levels 0.05 to 8.15 V, tt, ss, ff | 0.96, 0.96, 1.32 LSB | | model, `make records` |
 | Calibration code shift | tt, ss, ff and 8 mismatch samples | 1 LSB at most | 15 LSB | extracted |
 | SNDR | 0.2 to 7.8 V sine near 491 kHz, tt, ss, ff | 59.45, 59.90, 58.74 dB | 55 dB (58 dB stretch) | model |
 | Model against transistors | five levels, tt, ss, ff | 0 LSB | 1 LSB | model and extracted |
-| DNL, INL | 65,536-sample histogram, tt, ss, ff | 0.29 LSB, 0.26 LSB at most | | model, `make records` |
+| DNL, INL | 65,536-sample histogram, tt, ss, ff | 0.26 LSB, 0.24 LSB at most | | model, `make records` |
 | Front-end SFDR | 0.2 to 7.8 V sine near 490 kHz, 128 samples, tt, ss, ff | 83.39, 82.52, 84.32 dB | 62 dB | extracted |
 | Comparator noise at X | tt, ss, ff | 0.202, 0.165, 0.250 mV rms | 0.35 mV | estimate from .noise, schematic |
 | Supply current at 1 MS/s | tt, reference current excluded | 62.0 uA | 300 uA | extracted |
@@ -130,17 +130,17 @@ VREF delivered 10.3 uA in the same run, mostly the DAC's charge, which is not pa
 
 ## Model records
 
-The real-number model (`model/carvolt_model.sv`) runs the controller's own RTL around an analog model whose parameters come from block benches at the same corner: the capacitance of each DAC group, of the sampling capacitor and of the parasitics on the top plate, the switch's on-resistance over the input range, each DAC driver's high level, the reference step and its settling, the offset left by the reset switches, and the comparator's gain, offset and noise. The records below are too long for CI and come from `make records` (tables in `doc/records/`) and `make plots`.
+The real-number model (`model/carvolt_model.sv`) runs the controller's own RTL around an analog model whose parameters come from block benches at the same corner: the capacitance of each DAC group, of the sampling capacitor and of the parasitics on the top plate, the switch's on-resistance over the input range, each DAC driver's high level, the reference step and its settling, the offset left by the reset switches, and the comparator's gain, offset and noise. The records below are too long for CI and come from `make records` at commit 0f5b0c6 (tables in `doc/records/`) and `make plots`.
 
 | Record (model) | tt | ss | ff |
 |---|---|---|---|
-| SNDR, 0.2 to 7.8 V sine near 491 kHz, 1,024 samples | 59.45 dB | 59.90 dB | 58.74 dB |
-| SNDR from 12.7 to 491 kHz at -0.65 dBFS | 59.2 to 59.7 dB | 59.9 to 60.1 dB | 58.4 to 58.9 dB |
-| SNDR at -6.67 dBFS and -20.65 dBFS | 53.5, 39.2 dB | 54.1, 40.0 dB | 52.9, 38.4 dB |
-| DNL, worst, 65,536-sample histogram | 0.26 LSB | 0.29 LSB | 0.26 LSB |
-| INL, worst, endpoint fit | 0.24 LSB | 0.18 LSB | 0.26 LSB |
+| SNDR, 0.2 to 7.8 V sine near 491 kHz, 1,024 samples | 59.61 dB | 59.94 dB | 58.79 dB |
+| SNDR from 12.7 to 491 kHz at -0.65 dBFS | 59.2 to 59.6 dB | 59.8 to 60.1 dB | 58.4 to 58.8 dB |
+| SNDR at -6.67 dBFS and -20.65 dBFS | 53.8, 39.3 dB | 54.0, 40.0 dB | 53.0, 38.5 dB |
+| DNL, worst, 65,536-sample histogram | 0.24 LSB | 0.26 LSB | 0.26 LSB |
+| INL, worst, endpoint fit | 0.22 LSB | 0.20 LSB | 0.24 LSB |
 | Missing codes | 0 | 0 | 0 |
-| Total error, 64 levels from 0.05 to 8.15 V | 0.96 LSB | 0.89 LSB | 1.32 LSB |
+| Total error, 64 levels from 0.05 to 8.15 V | 0.96 LSB | 0.96 LSB | 1.32 LSB |
 
 The histogram holds about 64 samples a code, so its own counting noise is near 0.12 LSB rms. With a code shift of -1 in calibration, as every corner reads, code 0 is never given. With a positive code shift code 1023 would never be given. The model holds no mismatch.
 

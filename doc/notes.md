@@ -443,21 +443,21 @@ The model bench (`signoff sim signoff/carvolt.toml model --corner C --samples 0`
 | offset left by the reset switches, X against Y | +0.189 mV | +0.220 mV | +0.060 mV |
 | comparator gain, noise at X | 10.2, 0.202 mV | 10.0, 0.165 mV | 9.9, 0.250 mV |
 
-These come from the model bench runs that `make records` made (`signoff sim signoff/carvolt.toml model --corner C --samples 0`, extracted core), which read an SNDR of 59.45, 59.90 and 58.74 dB at tt, ss and ff. The records of the same run, all from the model:
+These come from the model bench runs that `make records` made (`signoff sim signoff/carvolt.toml model --corner C --samples 0`, extracted core), which read an SNDR of 59.61, 59.94 and 58.79 dB at tt, ss and ff. The records of the same run, all from the model:
 
 | Record | tt | ss | ff |
 |---|---|---|---|
-| DNL, worst over codes 2 to 1022, 65,536-sample histogram | 0.263 LSB | 0.287 LSB | 0.263 LSB |
-| INL, endpoint fit | 0.240 LSB | 0.184 LSB | 0.257 LSB |
+| DNL, worst over codes 2 to 1022, 65,536-sample histogram | 0.239 LSB | 0.263 LSB | 0.263 LSB |
+| INL, endpoint fit | 0.222 LSB | 0.198 LSB | 0.243 LSB |
 | Missing codes | 0 | 0 | 0 |
-| Total error, 64 levels from 0.05 to 8.15 V | 0.96 LSB | 0.89 LSB | 1.32 LSB |
-| SNDR at -0.65 dBFS, 12.7 to 491 kHz | 59.2 to 59.7 dB | 59.9 to 60.1 dB | 58.4 to 58.9 dB |
+| Total error, 64 levels from 0.05 to 8.15 V | 0.96 LSB | 0.96 LSB | 1.32 LSB |
+| SNDR at -0.65 dBFS, 12.7 to 491 kHz | 59.2 to 59.6 dB | 59.8 to 60.1 dB | 58.4 to 58.8 dB |
 
 With about 64 samples in a code, the histogram's own counting noise is near 0.12 LSB rms, so most of the DNL shown is that noise. The model holds no mismatch, because the parameter bench runs at the corners only. The on-resistance at 7.8 V and ss reads 186.6 Ohm with a 100 uA load late in the tracking window, above the 139.7 Ohm that the core configuration reads at 8.19 V with an 82 kOhm load. The two benches load the switch differently, and neither figure comes near the 300 Ohm of the plan.
 
 ## Reference deck lifted X above VDD
 
-The first reference deck dropped the MSB and lifted every other group in the same instant, to read each driver's high level. Bits 9 to 7 fall only a few nanoseconds after their input, once their predriver's poly pull-up has charged the inverter gate, so the other 511 units rose while the MSB still stood at VREF. X rose to 2.33 V at ss and -40 C, B9 was pushed to 1.6 V, above its own VREF rail, and B5 still read 1.5 mV low 30 ns later (the ss deck of the model bench, run by hand with its waveforms written out). No conversion does this, because a rejected trial lowers one bit and lifts only the next, smaller one. The deck now drops the MSB at 1105 ns and lifts the other groups at 1125 ns, once B9 has reached ground. X then stays between 1.2 and 1.71 V, and every level reads within 0.3 mV of VREF at ss (`signoff sim signoff/carvolt.toml model --corner ss --samples 0`, 59.94 dB). The records and the figures of the CI run of commit e0b2a6f come from the first deck.
+The first reference deck dropped the MSB and lifted every other group in the same instant, to read each driver's high level. Bits 9 to 7 fall only a few nanoseconds after their input, once their predriver's poly pull-up has charged the inverter gate, so the other 511 units rose while the MSB still stood at VREF. X rose to 2.33 V at ss and -40 C, B9 was pushed to 1.6 V, above its own VREF rail, and B5 still read 1.5 mV low 30 ns later (the ss deck of the model bench, run by hand with its waveforms written out). No conversion does this, because a rejected trial lowers one bit and lifts only the next, smaller one. The deck now drops the MSB at 1105 ns and lifts the other groups at 1125 ns, once B9 has reached ground. X then stays between 1.2 and 1.71 V, and every level reads within 0.3 mV of VREF at ss (`signoff sim signoff/carvolt.toml model --corner ss --samples 0`, 59.94 dB). The figures of the CI run of commit e0b2a6f come from the first deck, and the records from the second.
 
 ## Model codes on a code edge
 
@@ -466,3 +466,16 @@ The convert bench's levels lie on code edges or halfway between two, 7.8 V being
 ## Histogram end codes
 
 The first histogram record stopped because the model never gave code 0. The calibration at tt reads a code shift of -1, so DOUT = raw + 1 and the lowest raw code, 0, comes out as 1. With a negative code shift the converter never gives 0, and with a positive one never 1023. The linearity record now takes the end codes from the record and checks that the sine clips at both of them (an end bin at least four times its neighbour). Its sine runs from 34 mV below ground, which only the model can take.
+
+## Release run
+
+`signoff run signoff/carvolt.toml --release` was run once on a clean clone of commit e0b2a6f, after its CI run. It ended with `SIGNOFF OPEN carvolt (not signed off): 3 passed; open: spec` and exit code 0, in 23.7 minutes on 8 cores. 24 of the 26 rows were met, the goal and both planted faults passed, and the two rows that failed are the ones recorded as out of reach:
+
+```
+fail stress_low_voltage: 2.3265 V (at most 1.98) at ff temp=105; 2 values from 2.3224 to 2.3265, 2 outside
+fail stress_pin_current: 13.7927 uA (at most 13) at ff temp=105; 2 values from 13.683 to 13.793, 2 outside
+note: stress_low_voltage is unmet and recorded as out of reach: doc/attempts/stress_low_voltage_1.md, doc/attempts/stress_low_voltage_2.md, doc/attempts/stress_low_voltage_3.md
+note: stress_pin_current is unmet and recorded as out of reach: doc/attempts/stress_pin_current_1.md, doc/attempts/stress_pin_current_2.md, doc/attempts/stress_pin_current_3.md
+```
+
+`signoff run signoff/core.toml --release` in the same clone ended with `SIGNOFF PASS core`. The release is therefore not signed off while these two project rows stand unmet. Before the records of their attempts became files in `doc/attempts/`, both rows failed with "there is no file", because signoff reads each entry of out_of_reach as the path of a record.
