@@ -12,7 +12,7 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC IP for SKY130 power-man
 
 ## Results
 
-The figures below come from the `.ci/run` of commit e0b2a6f on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In that run hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, so signoff prints the transistor rows as met "on the schematic". The model rows come from the real-number model, whose parameters the model bench takes from the same netlists at the same corner. The controller rows come from Icarus and from the OpenROAD flow. The schematic column holds the figures of `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). Rows that are not met stand in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 0f5b0c6 on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In that run hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, so signoff prints the transistor rows as met "on the schematic". The model rows come from the real-number model, whose parameters the model bench takes from the same netlists at the same corner. The controller rows come from Icarus and from the OpenROAD flow. The schematic column holds the figures of `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Schematic | Extracted core, model or flow | Status |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ The figures below come from the `.ci/run` of commit e0b2a6f on a clean clone of 
 | g5v0d10v5 gate to channel and body, ff | 5.5 V | 4.48 V | 4.48 V (level shifter in dacdrv) | met |
 | g5v0d10v5 drain to source, ff | 10.5 V | 8.81 V | 8.61 V (gate pull-down of the switch) | met |
 | Comparator noise at X, estimate from .noise, tt, ss, ff | 0.35 mV | 0.202, 0.165, 0.250 mV | the same, preamp and latch are schematics | met |
-| SNDR, model, tt, ss, ff | at least 55 dB | | 59.45, 59.90, 58.74 dB | met, and the 58 dB stretch row too |
+| SNDR, model, tt, ss, ff | at least 55 dB | | 59.61, 59.94, 58.79 dB | met, and the 58 dB stretch row too |
 | Model against transistors, five levels, tt, ss, ff | within 1 LSB | | 0, 0, 0 LSB | met |
 | Controller bench around the model, failed checks | 0 | | 0 of 698 | met |
 | Controller outputs unknown after reset, Icarus | 0 | | 0 | met |

@@ -78,7 +78,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 
 ## Electrical characteristics
 
-Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means the switch, the hold devices, the capacitor array and the kit's standard cells simulated from their Magic extraction, with dacdrv, the preamp and the latch as schematics. Unless noted, the figures come from the CI run of commit e0b2a6f (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
+Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means the switch, the hold devices, the capacitor array and the kit's standard cells simulated from their Magic extraction, with dacdrv, the preamp and the latch as schematics. Unless noted, the figures come from the CI run of commit 0f5b0c6 (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ Each figure gives its limit, the corners it covers and what it comes from. "Extr
 | Total error after calibration | ff at 1.62 V and 105 C, ss at 1.62 V and 105 C | 1.0, 0.5 LSB | 3 LSB | extracted |
 | Total error after calibration | 64 levels 0.05 to 8.15 V, tt, ss, ff | 0.96, 0.96, 1.32 LSB | | model, `make records` |
 | Calibration code shift | tt, ss, ff and 8 mismatch samples | 1 LSB at most | 15 LSB | extracted |
-| SNDR | 0.2 to 7.8 V sine near 491 kHz, tt, ss, ff | 59.45, 59.90, 58.74 dB | 55 dB (58 dB stretch) | model |
+| SNDR | 0.2 to 7.8 V sine near 491 kHz, tt, ss, ff | 59.61, 59.94, 58.79 dB | 55 dB (58 dB stretch) | model |
 | Model against transistors | five levels, tt, ss, ff | 0 LSB | 1 LSB | model and extracted |
 | DNL, INL | 65,536-sample histogram, tt, ss, ff | 0.26 LSB, 0.24 LSB at most | | model, `make records` |
 | Front-end SFDR | 0.2 to 7.8 V sine near 490 kHz, 128 samples, tt, ss, ff | 83.39, 82.52, 84.32 dB | 62 dB | extracted |
