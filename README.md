@@ -51,7 +51,7 @@ The drawn cells are also held alone in `signoff/core.toml`, which passed whole i
 
 The 1.8 V device row equals the highest supply, so every CMOS output that a fast input edge pushes past its rail, and every stack node that floats between two off devices, misses it. The pin current is set by everything on BP that the pin charges each sample: the 150 sampling units and their landing coupling alone draw 10.2 uA at ff. Both rows carry three recorded attempts (`doc/attempts/`, named by `out_of_reach` in `signoff/carvolt.toml`).
 
-e0b2a6fTIME
+The whole `.ci/run` took 25.7 minutes on 8 cores and 153.5 minutes of CPU (user and system), while one more simulation shared the machine for its first ten minutes. The run of commit e0b2a6f, whose benches differed only in the model's first reference deck, took 23.1 minutes and 144.0 minutes of CPU on an otherwise idle machine. The longest bench is the frontend bench, about 15 to 17 minutes of one core at each corner on the loaded machine. The 13 convert runs take 4 to 6 minutes each, the three agreement runs about 6 and the flow about 8. By its CPU time the run needs about 77 minutes of two cores, inside CI's two-hour limit. This is an estimate, and no run was made on two cores. The run before device bypass was added to the frontend bench took 182.3 minutes of CPU, over the budget (design notes, "Device bypass and the run time of the transistor benches").
 
 The datasheet (`doc/datasheet.md`) gives the same figures with the model's records: linearity, SNDR against amplitude and frequency, and the total error over the range.
 
@@ -67,7 +67,8 @@ The datasheet (`doc/datasheet.md`) gives the same figures with the model's recor
 | preamp | `circuits/preamp.sp` | resistively loaded NMOS pair, gain of 8 to 13 |
 | latch | `circuits/latch.sp` | StrongARM latch, SR latch and output buffers |
 | carvolt | `circuits/carvolt.sp` | top level, with the controller in d_cosim and kit standard cells buffering every control line and the clock |
-| carvolt_ctrl | `rtl/carvolt_ctrl.sv` | controller, with its d_cosim wrapper `rtl/carvolt_ctrl_cosim.sv` |
+| carvolt_ctrl | `rtl/carvolt_ctrl.sv` | controller, with its d_cosim wrapper `rtl/carvolt_ctrl_cosim.sv`, taken through OpenROAD by `make flow` (`flow/`, `scripts/flow.tcl`) |
+| model | `model/carvolt_model.sv` | real-number model of the front end, DAC and comparator around the controller's RTL, with its parameter bench (`model/model.tcl`), agreement bench and records |
 
 ## Interface
 
