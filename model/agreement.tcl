@@ -46,7 +46,7 @@ proc agreement::main {} {
     puts $channel [join $levels "\n"]
     close $channel
     set binary [model::build $folder]
-    set model [model::run $binary $parameters [file join $folder codes.txt] [list +levels=$path]]
+    set model [model::run $binary $parameters [model::setting VREF] [file join $folder codes.txt] [list +levels=$path]]
 
     puts "error_lsb = [agreement::compare $model $transistors]"
 }

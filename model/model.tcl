@@ -224,6 +224,20 @@ proc model::parameters {path} {
     return $parameters
 }
 
+# Read the reference of a corner from the header that signoff wrote for it
+proc model::header_vref {path} {
+    if {![file exists $path]} {
+        error "no corner header at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param\s+vref\s*=\s*(\S+)\s*$} $text -> vref] || ![string is double -strict $vref]} {
+        error "$path sets no numeric vref"
+    }
+    return $vref
+}
+
 # Compile the model with the controller
 proc model::build {folder} {
     variable root
@@ -237,9 +251,9 @@ proc model::build {folder} {
     return $binary
 }
 
-# Run the model and return its codes
-proc model::run {binary parameters codes arguments} {
-    set status [catch {exec vvp -n $binary +carvolt_params=$parameters +carvolt_seed=1 +codes=$codes {*}$arguments} output]
+# Run the model with the corner's reference and return its codes
+proc model::run {binary parameters vref codes arguments} {
+    set status [catch {exec vvp -n $binary +carvolt_params=$parameters +carvolt_seed=1 +vref=$vref +codes=$codes {*}$arguments} output]
     puts $output
     if {$status || ![regexp {model_tb: \d+ codes in} $output]} {
         error "the model run failed"
@@ -254,7 +268,7 @@ proc model::main {} {
     set parameters [file join $folder parameters.txt]
     model::parameters $parameters
     set binary [model::build $folder]
-    set codes [model::run $binary $parameters [file join $folder sine.txt] [list \
+    set codes [model::run $binary $parameters [model::setting VREF] [file join $folder sine.txt] [list \
         +sine_middle=[dict get $sine middle] +sine_amplitude=[dict get $sine amplitude] \
         +sine_cycles=[dict get $sine cycles] +sine_samples=[dict get $sine samples]]]
     if {[llength $codes] != [dict get $sine samples]} {

@@ -10,7 +10,7 @@ module model_tb;
   localparam real PI = 3.14159265358979;
 
   real        vin = 0.0;
-  real        vref = 1.2;
+  real        vref;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   wire  [9:0] dout;
@@ -82,6 +82,7 @@ module model_tb;
     real middle, amplitude;
     int cycles;
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "model_tb: no +codes=FILE");
+    if (!$value$plusargs("vref=%f", vref)) $fatal(1, "model_tb: no +vref=V");
     codes_file = $fopen(codes_path, "w");
     if (codes_file == 0) $fatal(1, "model_tb: cannot write %s", codes_path);
 

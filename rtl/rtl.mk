@@ -19,7 +19,7 @@ $(RTL_COSIM): rtl/carvolt_ctrl_cosim.sv $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s carvolt_ctrl_cosim -o $@ $^
 
 # Run the self-checking testbench
-$(RTL_BUILD)/ctrl_tb.vvp: tests/ctrl_tb.sv $(RTL_SOURCES) tests/timing_table.svh
+$(RTL_BUILD)/ctrl_tb.vvp: tests/ctrl_tb.sv $(RTL_SOURCES) tests/controller_expected.svh
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -I tests -s ctrl_tb -o $@ $(filter %.sv,$^)
 

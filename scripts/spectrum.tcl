@@ -100,21 +100,28 @@ proc spectrum::sndr {values cycles} {
     return [expr {10.0 * log10($carrier / $rest)}]
 }
 
+# Return the level of bins 0 to N/2 in dB of a full-scale sine
+proc spectrum::dbfs {values full_scale} {
+    set reference [expr {($full_scale * [llength $values] / 4.0) ** 2}]
+    set levels {}
+    foreach power [spectrum::power $values] {
+        lappend levels [expr {10.0 * log10(max($power, 1e-300) / $reference)}]
+    }
+    return $levels
+}
+
 # Return the carrier's level and the largest other bin, both in dB of full scale
 proc spectrum::levels {values cycles full_scale} {
-    set count [llength $values]
-    set powers [spectrum::power $values]
-    set reference [expr {($full_scale * $count / 4.0) ** 2}]
-    set spur 0.0
+    set levels [spectrum::dbfs $values $full_scale]
+    set spur -inf
     set spur_bin 0
-    for {set bin 1} {$bin < [llength $powers]} {incr bin} {
-        if {$bin != $cycles && [lindex $powers $bin] > $spur} {
-            set spur [lindex $powers $bin]
+    for {set bin 1} {$bin < [llength $levels]} {incr bin} {
+        if {$bin != $cycles && [lindex $levels $bin] > $spur} {
+            set spur [lindex $levels $bin]
             set spur_bin $bin
         }
     }
-    set carrier [expr {10.0 * log10([lindex $powers $cycles] / $reference)}]
-    return [list $carrier $spur_bin [expr {10.0 * log10(max($spur, 1e-300) / $reference)}]]
+    return [list [lindex $levels $cycles] $spur_bin $spur]
 }
 
 # Read a record of codes, one a line

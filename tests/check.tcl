@@ -26,3 +26,13 @@ proc check_fails {name script} {
         puts "FAIL  $name (no error)"
     }
 }
+
+# Write a file in the test's work folder
+proc write_work {name text} {
+    global work
+    set path [file join $work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}

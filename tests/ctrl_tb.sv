@@ -154,12 +154,6 @@ module ctrl_tb;
       done_width_faults++;
 
   // Model of the conversion result
-  function automatic int clamp(input int code);
-    if (code < 0) return 0;
-    if (code > 1023) return 1023;
-    return code;
-  endfunction
-
   function automatic int raw_of(input int n);
     real threshold;
     threshold = (n < CAL_CONVERSIONS) ? 64.0 + conv_offset[n]
@@ -168,27 +162,7 @@ module ctrl_tb;
     return clamp($rtoi($floor(threshold)));
   endfunction
 
-  task automatic predict;
-    int sum;
-    int last_dout;
-    sum = 0;
-    for (int n = 0; n < conversions; n++) begin
-      expected_raw[n] = raw_of(n);
-      if (n < CAL_CONVERSIONS) sum += expected_raw[n];
-    end
-    correction = $rtoi($floor((sum - 256) / 4.0 + 0.5));
-    last_dout = 0;
-    for (int n = 0; n < conversions; n++) begin
-      dout_before[n] = last_dout;
-      if (n < CAL_CONVERSIONS)
-        expected_dout[n] = last_dout;
-      else
-        expected_dout[n] = clamp(expected_raw[n] - correction);
-      last_dout = expected_dout[n];
-    end
-  endtask
-
-  `include "timing_table.svh"
+  `include "controller_expected.svh"
 
   // Compare every edge of one conversion with the timing table
   task automatic check_timing(input int n, input bit each_signal);

@@ -286,12 +286,6 @@ module logic_tb;
   end
 
   // Expected codes
-  function automatic int clamp(input int code);
-    if (code < 0) return 0;
-    if (code > 1023) return 1023;
-    return code;
-  endfunction
-
   // The comparator keeps a trial while X + offset stays at or below Y, so the raw code is the
   // floor of the input in LSB plus the shift, less the sampled kT/C error.
   function automatic int raw_of(input int n);
@@ -301,23 +295,7 @@ module logic_tb;
     return clamp($rtoi($floor(threshold)));
   endfunction
 
-  task automatic predict;
-    int sum, last_dout;
-    sum = 0;
-    for (int n = 0; n < conversions; n++) begin
-      expected_raw[n] = raw_of(n);
-      if (n < CAL_CONVERSIONS) sum += expected_raw[n];
-    end
-    correction = $rtoi($floor((sum - 256) / 4.0 + 0.5));
-    last_dout = 0;
-    for (int n = 0; n < conversions; n++) begin
-      dout_before[n] = last_dout;
-      expected_dout[n] = (n < CAL_CONVERSIONS) ? last_dout : clamp(expected_raw[n] - correction);
-      last_dout = expected_dout[n];
-    end
-  endtask
-
-  `include "timing_table.svh"
+  `include "controller_expected.svh"
 
   // Compare every edge of one conversion with the timing table
   task automatic check_timing(input int n);

@@ -35,6 +35,10 @@ set value [spectrum::sndr $codes 503]
 check "quantised 10-bit sine near 61 dB" {$value > 60.5 && $value < 61.5}
 lassign [spectrum::levels $codes 503 1024] carrier spur_bin spur
 check "carrier of 475 LSB at -0.65 dBFS" {abs($carrier + 0.65) < 0.02}
+check "largest spur far under the carrier" {$spur_bin != 503 && $spur < -70.0}
+set levels [spectrum::dbfs [tones 1024 5 512.0 9 0.0] 1024]
+check "full-scale sine at 0 dBFS, half scale at -6.02" {abs([lindex $levels 5]) < 0.01 && \
+    abs([lindex [spectrum::dbfs [tones 1024 5 256.0 9 0.0] 1024] 5] + 6.02) < 0.01}
 check_fails "record of 1000 samples" {spectrum::sndr [lrange $codes 0 999] 503}
 check_fails "carrier beyond Nyquist" {spectrum::sndr $codes 600}
 check_fails "garbled sample" {spectrum::sndr [lreplace $codes 3 3 x] 503}
@@ -43,16 +47,18 @@ check "pure sine far above any converter" {$value > 200.0}
 check_fails "record with no carrier" {spectrum::sndr [lrepeat 64 3.0] 3}
 
 # Read records of codes
-set path [file join $work codes.txt]
-set channel [open $path w]
-puts $channel "12\n1023\n0"
-close $channel
+set path [write_work codes.txt "12\n1023\n0\n"]
 check "codes read in order" {[spectrum::read $path] eq {12 1023 0}}
-set channel [open $path w]
-puts $channel "12\n10.5\n0"
-close $channel
+write_work codes.txt "12\n10.5\n0\n"
 check_fails "code that is not an integer" {spectrum::read $path}
 check_fails "missing record" {spectrum::read [file join $work missing.txt]}
+
+# Read the corner's reference from its header
+set header [write_work header.spice ".temp -40\n.param vdd=1.62\n.param vref=1.2\n"]
+check "reference read from the header" {[model::header_vref $header] == 1.2}
+check_fails "header without a reference" {model::header_vref [write_work novref.spice ".param vdd=1.62\n"]}
+check_fails "reference that is not a number" {model::header_vref [write_work badvref.spice ".param vref={1.2*k}\n"]}
+check_fails "missing header" {model::header_vref [file join $work nothing.spice]}
 
 # Read printed values
 set log "c_total = 1.1e-11\nnote c_bp 3\nc_bp = 2.0E-12\n"

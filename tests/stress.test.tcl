@@ -8,16 +8,6 @@ file delete -force $work
 file mkdir $work
 source [file join $root tests check.tcl]
 
-# Write a file in the work folder
-proc write {name text} {
-    global work
-    set path [file join $work $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # Write a listing in the form of 'listing expand', one card a line
 proc listing {cards} {
     set text "\t* test netlist\n\n"
@@ -27,7 +17,7 @@ proc listing {cards} {
         incr number
     }
     append text [format "%6d : .end\n" $number]
-    write stress_netlist.txt $text
+    write_work stress_netlist.txt $text
 }
 
 # Write a measurement table from keys and values
@@ -36,7 +26,7 @@ proc table {rows} {
     foreach row $rows {
         append text "$row\n"
     }
-    write stress_values.txt $text
+    write_work stress_values.txt $text
 }
 
 # Evaluate an ngspice expression of a key with node voltages given in a dict
@@ -144,7 +134,7 @@ table [concat $values [list {d9,xdrv.dn9 1.5 2.0e-6}]]
 check_fails "a key measured twice" {report}
 file delete [file join $work stress_values.txt]
 check_fails "missing table" {report}
-write stress_values.txt "0 0 0\n"
+write_work stress_values.txt "0 0 0\n"
 check_fails "table without its heading" {report}
 table $values
 listing [linsert $cards 1 {m.xnew.m1.msky130_fd_pr__nfet_05v0_nvt a b 0 0 xnew.m1:model l= 1.0}]
@@ -155,7 +145,7 @@ listing [linsert $cards 1 {m.xdrv.xn.msky130_fd_pr__nfet_01v8 a b-c 0 0 xdrv.xn:
 check_fails "a node that v() cannot name" {report}
 listing [linsert $cards 1 {m.xdrv.xn.msky130_fd_pr__nfet_01v8 a b}]
 check_fails "a truncated transistor card" {report}
-write stress_netlist.txt "\t* test netlist\n\n   100 : c1 a 0 1p\n garbled\n"
+write_work stress_netlist.txt "\t* test netlist\n\n   100 : c1 a 0 1p\n garbled\n"
 check_fails "a garbled listing line" {report}
 listing [list {c1 a 0 1p}]
 check_fails "a listing with no transistor" {report}

@@ -1,9 +1,35 @@
-// Controller timing table
+// Expected controller outputs
+
+// Clamp a code to the converter's range
+function automatic int clamp(input int code);
+  if (code < 0) return 0;
+  if (code > 1023) return 1023;
+  return code;
+endfunction
+
+// Predict the raw codes, the correction and DOUT of a run from the bench's raw_of
+// The correction is round((S - 256) / 4) with halves rounded up, as the controller takes it.
+// The including testbench declares raw_of, the arrays of expected codes, outputs_t,
+// CAL_CONVERSIONS and PEDESTAL.
+task automatic predict;
+  int sum, last_dout;
+  sum = 0;
+  for (int n = 0; n < conversions; n++) begin
+    expected_raw[n] = raw_of(n);
+    if (n < CAL_CONVERSIONS) sum += expected_raw[n];
+  end
+  correction = $rtoi($floor((sum - 256) / 4.0 + 0.5));
+  last_dout = 0;
+  for (int n = 0; n < conversions; n++) begin
+    dout_before[n] = last_dout;
+    expected_dout[n] = (n < CAL_CONVERSIONS) ? last_dout : clamp(expected_raw[n] - correction);
+    last_dout = expected_dout[n];
+  end
+endtask
 
 // Expected outputs at position p of conversion n
 // Even p is the rising edge R(p/2), odd p the falling edge after it.
 // p = -2 is R15 of the conversion before and p = 32 is R0 of the next.
-// The including testbench declares outputs_t, CAL_CONVERSIONS, PEDESTAL and the expected codes.
 function automatic outputs_t expected_at(input int n, input int p);
   outputs_t want;
   bit calibration, window;
