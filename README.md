@@ -12,7 +12,7 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC IP for SKY130 power-man
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 0f5b0c6 on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In that run hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, so signoff prints the transistor rows as met "on the schematic". The model rows come from the real-number model, whose parameters the model bench takes from the same netlists at the same corner. The controller rows come from Icarus and from the OpenROAD flow. The schematic column holds the figures of `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). Rows that are not met stand in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 8553557 on a clean clone of this machine (8 cores), through `signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`. In that run hvswitch, holdcal, carray and the kit's standard cells are simulated from their netlists extracted by Magic, while dacdrv, preamp, latch and the switch's well junctions (`hvswitch_wells`) are schematics, so signoff prints the transistor rows as met "on the schematic". The model rows come from the real-number model, whose parameters the model bench takes from the same netlists at the same corner. The controller rows come from Icarus and from the OpenROAD flow. The schematic column holds the figures of `signoff sim` runs made before the core was drawn, each named in the design notes (`doc/notes.md`). Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Schematic | Extracted core, model or flow | Status |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The drawn cells are also held alone in `signoff/core.toml`, which passed whole i
 
 The 1.8 V device row equals the highest supply, so every CMOS output that a fast input edge pushes past its rail, and every stack node that floats between two off devices, misses it. The pin current is set by everything on BP that the pin charges each sample: the 150 sampling units and their landing coupling alone draw 10.2 uA at ff. Both rows carry three recorded attempts (`doc/attempts/`, named by `out_of_reach` in `signoff/carvolt.toml`).
 
-The whole `.ci/run` took 25.7 minutes on 8 cores and 153.5 minutes of CPU (user and system), while one more simulation shared the machine for its first ten minutes. The run of commit e0b2a6f, whose benches differed only in the model's first reference deck, took 23.1 minutes and 144.0 minutes of CPU on an otherwise idle machine. The longest bench is the frontend bench, about 15 to 17 minutes of one core at each corner on the loaded machine. The 13 convert runs take 4 to 6 minutes each, the three agreement runs about 6 and the flow about 8. By its CPU time the run needs about 77 minutes of two cores, inside CI's two-hour limit. This is an estimate, and no run was made on two cores. The run before device bypass was added to the frontend bench took 182.3 minutes of CPU, over the budget (design notes, "Device bypass and the run time of the transistor benches").
+The whole `.ci/run` took 19.6 minutes on 8 cores and 127.5 minutes of CPU (user and system) on an otherwise idle machine. The run of commit 0f5b0c6, with the same benches and figures, took 25.7 minutes and 153.5 minutes of CPU while one more simulation shared the machine for its first ten minutes. The longest bench is the frontend bench, about 12 minutes of one core at each corner on the loaded machine. The 13 convert runs take 4 to 5 minutes each, the three agreement runs about 6 and the flow about 8. By its CPU time the run needs about 64 minutes of two cores, inside CI's two-hour limit. This is an estimate, and no run was made on two cores. The run before device bypass was added to the frontend bench took 182.3 minutes of CPU, over the budget (design notes, "Device bypass and the run time of the transistor benches").
 
 The datasheet (`doc/datasheet.md`) gives the same figures with the model's records: linearity, SNDR against amplitude and frequency, and the total error over the range.
 

@@ -78,7 +78,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 
 ## Electrical characteristics
 
-Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means the switch, the hold devices, the capacitor array and the kit's standard cells simulated from their Magic extraction, with dacdrv, the preamp and the latch as schematics. Unless noted, the figures come from the CI run of commit 0f5b0c6 (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
+Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means the switch, the hold devices, the capacitor array and the kit's standard cells simulated from their Magic extraction, with dacdrv, the preamp and the latch as schematics. Unless noted, the figures come from the CI run of commit 8553557 (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|

@@ -457,7 +457,7 @@ With about 64 samples in a code, the histogram's own counting noise is near 0.12
 
 ## Reference deck lifted X above VDD
 
-The first reference deck dropped the MSB and lifted every other group in the same instant, to read each driver's high level. Bits 9 to 7 fall only a few nanoseconds after their input, once their predriver's poly pull-up has charged the inverter gate, so the other 511 units rose while the MSB still stood at VREF. X rose to 2.33 V at ss and -40 C, B9 was pushed to 1.6 V, above its own VREF rail, and B5 still read 1.5 mV low 30 ns later (the ss deck of the model bench, run by hand with its waveforms written out). No conversion does this, because a rejected trial lowers one bit and lifts only the next, smaller one. The deck now drops the MSB at 1105 ns and lifts the other groups at 1125 ns, once B9 has reached ground. X then stays between 1.2 and 1.71 V, and every level reads within 0.3 mV of VREF at ss (`signoff sim signoff/carvolt.toml model --corner ss --samples 0`, 59.94 dB). The figures of the CI run of commit e0b2a6f come from the first deck. The records and the CI run of commit 0f5b0c6 (59.61, 59.94 and 58.79 dB, agreement 0 LSB at every corner) come from the second.
+The first reference deck dropped the MSB and lifted every other group in the same instant, to read each driver's high level. Bits 9 to 7 fall only a few nanoseconds after their input, once their predriver's poly pull-up has charged the inverter gate, so the other 511 units rose while the MSB still stood at VREF. X rose to 2.33 V at ss and -40 C, B9 was pushed to 1.6 V, above its own VREF rail, and B5 still read 1.5 mV low 30 ns later (the ss deck of the model bench, run by hand with its waveforms written out). No conversion does this, because a rejected trial lowers one bit and lifts only the next, smaller one. The deck now drops the MSB at 1105 ns and lifts the other groups at 1125 ns, once B9 has reached ground. X then stays between 1.2 and 1.71 V, and every level reads within 0.3 mV of VREF at ss (`signoff sim signoff/carvolt.toml model --corner ss --samples 0`, 59.94 dB). The figures of the CI run of commit e0b2a6f come from the first deck. The records and the CI runs of commits 0f5b0c6 and 8553557 (59.61, 59.94 and 58.79 dB, agreement 0 LSB at every corner) come from the second.
 
 ## Model codes on a code edge
 
