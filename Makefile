@@ -6,8 +6,9 @@ TEMP ?= 27
 CLOCK ?= power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := carray holdcal hvswitch
 
-.PHONY: all sim test layout pictures model records plots flow clean
+.PHONY: all sim test layout wells pictures model records plots flow clean
 
 all: rtl
 
@@ -17,16 +18,32 @@ include rtl/rtl.mk
 sim: rtl
 	tclsh scripts/sim.tcl $(CORNER) $(VDD) $(TEMP) $(CLOCK)
 
-# Drawn core with DRC, LVS and extraction, Magic's own output in build/layout/magic.log
-# Magic exits with 0 when a script stops on an error, so the closing count must be there too.
+# Drawn cells, each with DRC, well nets, LVS and extraction, Magic's own output in build/layout/CELL.log
+# Magic exits with 0 when a script stops on an error, so the closing line must be there too.
+# The switch's well junctions are then written from its drawn wells and must equal the committed file.
 layout:
 	@mkdir -p build/layout
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1; \
-	status=$$?; \
-	grep '^layout:' build/layout/magic.log; \
-	if [ $$status -ne 0 ] || ! grep -q '^layout: [0-9]* cells, 0 failed$$' build/layout/magic.log; then \
-		echo "make layout: failed, see build/layout/magic.log" >&2; exit 1; \
-	fi
+	@failed=0; \
+	for cell in $(LAYOUT_CELLS); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		status=$$?; \
+		grep '^layout:' build/layout/$$cell.log; \
+		if [ $$status -ne 0 ] || ! grep -qx "layout: $$cell passed" build/layout/$$cell.log; then \
+			echo "make layout: $$cell failed, see build/layout/$$cell.log" >&2; failed=$$((failed + 1)); \
+		fi; \
+	done; \
+	if ! tclsh scripts/wells.tcl hvswitch_wells "VIN BP VSS" build/layout/hvswitch_wells.txt build/layout/hvswitch_wells.sp; then \
+		failed=$$((failed + 1)); \
+	elif ! cmp -s build/layout/hvswitch_wells.sp circuits/hvswitch_wells.sp; then \
+		echo "make layout: circuits/hvswitch_wells.sp differs from the drawn wells, see make wells" >&2; failed=$$((failed + 1)); \
+	fi; \
+	echo "layout: $(words $(LAYOUT_CELLS)) cells, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+# Switch well junctions from the drawn wells, committed as circuits/hvswitch_wells.sp
+wells:
+	-@$(MAKE) -s layout > /dev/null
+	tclsh scripts/wells.tcl hvswitch_wells "VIN BP VSS" build/layout/hvswitch_wells.txt circuits/hvswitch_wells.sp
 
 # Pictures of the drawn cells for the notes, committed as doc/*.png
 pictures: layout

@@ -5,15 +5,18 @@
 * Bottom-plate drivers
 * Each bit has a VDD predriver and an inverter powered from VREF, so a high D puts its group on VREF.
 * The VREF inverters sit in an n-well on VREF, which keeps the lvt PMOS free of body effect at ss.
-* Bits 9 to 7 pull DN up through a poly resistor, so these groups start to fall a few ns after
-* their D input, once the X reset switch conducts at R15, and take about 4 ns. Falling at once, they
-* drag X down at 2 V/ns and pull BP and the groups held low below ground. Bits 6 to 0 carry 127
-* units and fall at once.
+* At R15 bits 9 to 7 pull DN up through a poly resistor alone, so these groups start to fall a few
+* ns after their D input, once the X reset switch conducts, and take about 4 ns. Falling at once,
+* they would drag X down at 2 V/ns and pull BP and the groups held low below ground. While TOPRST
+* is low a second pull-up bypasses the resistor, so a rejected trial falls as fast as the next
+* trial rises and X does not overshoot. Bits 6 to 0 carry 127 units and fall at once.
 
 * Bit 9
 XPD9 SP9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so its channel charge stays off DN9
 XRP9 SP9 DN9 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ about 130 kOhm into 60 fF, so B9 starts to fall about 5 ns after D9 at tt
 XND9 DN9 D9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls DN9 down at once, so a trial still rises fast
+XPF9 SF9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass of the resistor in the search
+XPG9 DN9 TOPRST SF9 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while TOPRST is high, so the DAC reset keeps the slow fall
 XPB9 B9 DN9 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 4.8 pF to VREF with tau near 3 ns at ss
 XNB9 B9 DN9 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full VDD drive, tau under 1 ns
 
@@ -21,6 +24,8 @@ XNB9 B9 DN9 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XPD8 SP8 D8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 9
 XRP8 SP8 DN8 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ as bit 9, half the load, so B8 falls a little earlier
 XND8 DN8 D8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPF8 SF8 D8 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 9
+XPG8 DN8 TOPRST SF8 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 9
 XPB8 B8 DN8 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ half of bit 9, same tau
 XNB8 B8 DN8 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of bit 9
 
@@ -28,6 +33,8 @@ XNB8 B8 DN8 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XPD7 SP7 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 9
 XRP7 SP7 DN7 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ as bit 9, a quarter of the load, still after the switch conducts
 XND7 DN7 D7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPF7 SF7 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 9
+XPG7 DN7 TOPRST SF7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 9
 XPB7 B7 DN7 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the group
 XNB7 B7 DN7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the group
 

@@ -4,6 +4,7 @@
 
 * Sampling device
 * Its isolated p-well on BP sits in a deep n-well on VIN. The well junctions are in hvswitch_wells.
+* well XMS p-well BP deep n-well VIN
 XMS VIN gate BP BP sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.3 ps=52.3 $ about 140 ohm at 8.19 V, ss, 1.62 V, -40 C
 
 * Boost capacitor
@@ -23,6 +24,9 @@ XRGATE feed gate VSS sky130_fd_pr__res_high_po_0p35 l=160 $ about 150 kohm, BP r
 * Devices in the BP well
 * The turn-off device, the bottom-plate switch and the lift follower share a p-well on BP over a deep n-well on BP,
 * because the gate rides on them and an n+ diffusion in the sampling well would collect from the pin.
+* well XMBP p-well BP deep n-well BP
+* well XMFOLLOW p-well BP deep n-well BP
+* well XMOFF p-well BP deep n-well BP
 XMBP bottom gate BP BP sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries only the island's parasitic charge
 XMFOLLOW lift gate BP BP sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the lift node on BP once BP passes VDD
 
