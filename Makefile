@@ -4,6 +4,10 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 CLOCK ?= power
+RELEASE ?= fall
+# Keep the simulation settings out of the tools' environment, where TEMP names a temporary folder
+unexport CORNER VDD TEMP CLOCK RELEASE
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := carray holdcal hvswitch
@@ -16,7 +20,7 @@ include rtl/rtl.mk
 
 # Whole converter at one corner
 sim: rtl
-	tclsh scripts/sim.tcl $(CORNER) $(VDD) $(TEMP) $(CLOCK)
+	tclsh scripts/sim.tcl $(CORNER) $(VDD) $(TEMP) $(CLOCK) $(RELEASE)
 
 # Drawn cells, each with DRC, well nets, LVS and extraction, Magic's own output in build/layout/CELL.log
 # Magic exits with 0 when a script stops on an error, so the closing line must be there too.

@@ -22,12 +22,13 @@ XCY y 0 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 XRX vref x 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 XRY vref y 0 sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* Latch clock through the gating OR, held low to decide or high to reset
+* Latch clock through the product's gate, a nand2b of the clock and the enable
+* The clock is held low, so the enable holds the latch deciding (high) or in reset (low).
 vclock clocksource 0 0
-vgate gatesource 0 {vdd*resetting}
+vgate gatesource 0 {vdd*(1-resetting)}
 rclock clocksource clockin 50
 rgate gatesource gatein 50
-xgate clockin gatein 0 0 vdd vdd clk sky130_fd_sc_hd__or2_1
+xgate clockin gatein 0 0 vdd vdd clk sky130_fd_sc_hd__nand2b_1
 
 * Comparator
 xpre x y outp outn vdd 0 preamp

@@ -25,15 +25,14 @@ VTOPRST toprst_src 0 pwl(0 {vdd} 1260.10n {vdd} 1260.40n 0 1947.60n 0
 + 6947.90n {vdd} 7260.10n {vdd} 7260.40n 0 7947.60n 0
 + 7947.90n {vdd} 8260.10n {vdd} 8260.40n 0 8947.60n 0
 + 8947.90n {vdd})
-VHOLD hold_src 0 pwl(0 {vdd} 1010.10n {vdd} 1010.40n 0 1322.60n 0
-+ 1322.90n {vdd} 2010.10n {vdd} 2010.40n 0 2322.60n 0
-+ 2322.90n {vdd} 3010.10n {vdd} 3010.40n 0 3322.60n 0
-+ 3322.90n {vdd} 4010.10n {vdd} 4010.40n 0 4322.60n 0
-+ 4322.90n {vdd} 5010.10n {vdd} 5010.40n 0 5322.60n 0
-+ 5322.90n {vdd} 6010.10n {vdd} 6010.40n 0 6322.60n 0
-+ 6322.90n {vdd} 7010.10n {vdd} 7010.40n 0 7322.60n 0
-+ 7322.90n {vdd} 8010.10n {vdd} 8010.40n 0 8322.60n 0
-+ 8322.90n {vdd})
+VHOLD hold_src 0 pwl(0 0 1322.60n 0 1322.90n {vdd} 2010.10n {vdd}
++ 2010.40n 0 2322.60n 0 2322.90n {vdd} 3010.10n {vdd}
++ 3010.40n 0 3322.60n 0 3322.90n {vdd} 4010.10n {vdd}
++ 4010.40n 0 4322.60n 0 4322.90n {vdd} 5010.10n {vdd}
++ 5010.40n 0 5322.60n 0 5322.90n {vdd} 6010.10n {vdd}
++ 6010.40n 0 6322.60n 0 6322.90n {vdd} 7010.10n {vdd}
++ 7010.40n 0 7322.60n 0 7322.90n {vdd} 8010.10n {vdd}
++ 8010.40n 0 8322.60n 0 8322.90n {vdd})
 VTRACK track_src 0 pwl(0 0 2041.35n 0 2041.65n {vdd} 2291.35n {vdd}
 + 2291.65n 0 3041.35n 0 3041.65n {vdd} 3291.35n {vdd}
 + 3291.65n 0 4041.35n 0 4041.65n {vdd} 4291.35n {vdd}

@@ -21,10 +21,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {rst_n comp}
 set_input_delay -max 10.0 -clock clk -clock_fall [get_ports comp]
 set_input_delay -min 1.0 -clock clk -clock_fall [get_ports comp]
 
-# Time the reset release from the falling edge
-# Reset must be released while the clock is low, as the controller's testbench does.
-set_input_delay -max 10.0 -clock clk -clock_fall [get_ports rst_n]
-set_input_delay -min 1.0 -clock clk -clock_fall [get_ports rst_n]
+# Leave RST_N untimed up to the reset synchroniser
+# RST_N is asynchronous to CLK and reaches only the asynchronous clear of the synchroniser's two
+# stages, which resolve a release inside their recovery window. The synchroniser's output resets
+# every other register, and that release is timed by the recovery and removal checks.
+set_false_path -from [get_ports rst_n]
 
 # Load outputs with a kit buffer and a short wire
 set outputs [all_outputs]

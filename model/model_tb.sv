@@ -27,8 +27,9 @@ module model_tb;
     end
   end
 
-  // Release reset at a falling edge, so R0 of conversion n lies at 760 ns + n * 1 us
-  initial #729.25 rst_n = 1'b1;
+  // Release reset at a falling edge two rising edges before the synchroniser lets go, so R0 of
+  // conversion n lies at 760 ns + n * 1 us
+  initial #604.25 rst_n = 1'b1;
 
   string codes_path, levels_path;
   int    codes_file;

@@ -19,21 +19,41 @@ module carvolt_ctrl (
   localparam logic [9:0] PEDESTAL = 10'b00_0100_0000;
   localparam logic [9:0] MSB_TRIAL = 10'b10_0000_0000;
 
+  // A calibration result further than this from the pedestal is refused, at most MAX_REFUSED times
+  localparam logic [9:0] CAL_LOW = PEDESTAL - 10'd15;
+  localparam logic [9:0] CAL_HIGH = PEDESTAL + 10'd15;
+  localparam logic [2:0] MAX_REFUSED = 3'd4;
+
+  logic [1:0]  release_sync;
+  logic        reset_n;
   logic [3:0]  cycle;
   logic [1:0]  cal_count;
   logic [11:0] cal_sum;
+  logic [2:0]  refused;
 
   logic [3:0]         next_cycle;
   logic [9:0]         raw;
+  logic               accept;
   logic               last_cal;
   logic signed [12:0] offset;
   logic signed [12:0] corrected;
   logic [9:0]         saturated;
 
+  // Synchronise the reset release
+  // Reset takes effect at once, and ends on the second rising edge after RST_N rises, so a release
+  // inside the recovery window of an edge cannot leave part of the controller in reset.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) release_sync <= 2'b00;
+    else        release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign reset_n = release_sync[1];
+
   // Decode the edge and the raw code
   assign next_cycle = cycle + 4'd1;
   assign raw = {dac[9:1], ~comp};
-  assign last_cal = calibrating && (cal_count == 2'd3);
+  assign accept = ((raw >= CAL_LOW) && (raw <= CAL_HIGH)) || (refused == MAX_REFUSED);
+  assign last_cal = calibrating && accept && (cal_count == 2'd3);
 
   // Correct the raw code
   // The offset is round((S - 256) / 4) with halves rounded up, that is
@@ -47,12 +67,14 @@ module carvolt_ctrl (
 
   // Sequence on the rising edge
   // The counter rests at 15 in reset, so the first rising edge after release
-  // is R0 of the first calibration conversion.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // is R0 of the first calibration conversion. HOLD stays low in reset, because a reset
+  // during tracking turns the switch off only over several ns, and HOLD with the switch
+  // on would short the pin to ground. CAL grounds BP at F0 of the first calibration.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       cycle       <= 4'd15;
       toprst      <= 1'b1;
-      hold        <= 1'b1;
+      hold        <= 1'b0;
       latch_en    <= 1'b0;
       dac         <= PEDESTAL;
       dout        <= 10'd0;
@@ -60,6 +82,7 @@ module carvolt_ctrl (
       calibrating <= 1'b1;
       cal_count   <= 2'd0;
       cal_sum     <= 12'd0;
+      refused     <= 3'd0;
     end else begin
       cycle <= next_cycle;
       done  <= 1'b0;
@@ -79,10 +102,12 @@ module carvolt_ctrl (
           toprst   <= 1'b1;
           latch_en <= 1'b0;
           dac      <= (calibrating && !last_cal) ? PEDESTAL : 10'd0;
-          if (calibrating) begin
+          if (calibrating && accept) begin
             cal_sum     <= cal_sum + {2'b00, raw};
             cal_count   <= cal_count + 2'd1;
             calibrating <= !last_cal;
+          end else if (calibrating) begin
+            refused <= refused + 3'd1;
           end else begin
             dout <= saturated;
             done <= 1'b1;
@@ -103,8 +128,8 @@ module carvolt_ctrl (
   end
 
   // Open the sampling window on the falling edge
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       track <= 1'b0;
       cal   <= 1'b0;
     end else if (cycle == 4'd0) begin

@@ -9,6 +9,16 @@ namespace eval codes {
     variable pedestal 64
     variable bits {9 8 7 6 5 4 3 2 1 0}
 
+    # The controller refuses a calibration result further than this from the pedestal, at most this often
+    variable accepted_shift 15
+    variable most_refused 4
+
+    # Clock period, and half an LSB at X for the trials' settling
+    # A trial is read 1 ns before its falling edge, ahead of the latch's kickback.
+    variable period 62.5e-9
+    variable settle_tolerance 0.5e-3
+    variable before_decision 1e-9
+
     # The controller's outputs have settled for the last decision by then, and the R15 edge has not yet moved them.
     variable before_r15 3e-9
 }
@@ -118,31 +128,111 @@ proc codes::first_sample_gate {path} {
     return [waveform::at $rows [waveform::column $names resetg] $time]
 }
 
-# Return the calibration's code shifts and the offset it gives
-# The offset is round((S - 256) / 4) with halves rounded up, as the controller takes it.
+# Return the calibration's code shifts, the offset it gives and the shifts it refused
+# The offset is round((S - 256) / 4) with halves rounded up over the kept results, as the controller
+# takes it. A result further than 15 LSB from the pedestal is refused, at most four times.
 proc codes::calibration {raws} {
     variable calibrations
     variable pedestal
+    variable accepted_shift
+    variable most_refused
     set shifts {}
+    set refused {}
     set sum 0
-    foreach entry [lrange $raws 0 [expr {$calibrations - 1}]] {
+    set index 0
+    foreach entry $raws {
         lassign $entry calibrating raw
-        if {!$calibrating} {
-            error "conversion [expr {[llength $shifts] + 1}] is not a calibration conversion"
+        incr index
+        if {[llength $shifts] == $calibrations} {
+            if {$calibrating} {
+                error "conversion $index calibrates after $calibrations kept results"
+            }
+            continue
         }
-        lappend shifts [expr {$raw - $pedestal}]
-        incr sum $raw
+        if {!$calibrating} {
+            error "conversion $index is not a calibration conversion, [llength $shifts] results kept"
+        }
+        set shift [expr {$raw - $pedestal}]
+        if {abs($shift) > $accepted_shift && [llength $refused] < $most_refused} {
+            lappend refused $shift
+        } else {
+            lappend shifts $shift
+            incr sum $raw
+        }
     }
     if {[llength $shifts] != $calibrations} {
-        error "[llength $shifts] calibration conversions, $calibrations expected"
-    }
-    foreach entry [lrange $raws $calibrations end] {
-        if {[lindex $entry 0]} {
-            error "more than $calibrations calibration conversions"
-        }
+        error "[llength $shifts] calibration results kept, $calibrations expected"
     }
     set offset [expr {int(floor(($sum - $calibrations * $pedestal + $calibrations / 2) / double($calibrations)))}]
-    return [list $shifts $offset]
+    return [list $shifts $offset $refused]
+}
+
+# Return X's peak during the searches and the slowest trial's settling margin
+# Each search runs from R5, a period after TOPRST falls, to R15, where TOPRST rises. Trial j of a
+# conversion starts at R(5 + j) and is decided at the falling edge after it. Its margin is the time
+# from the moment X - Y stays within half an LSB of its value 1 ns before that edge to that instant.
+proc codes::search {path} {
+    variable period
+    variable settle_tolerance
+    variable before_decision
+    lassign [codes::table $path] names rows
+    set threshold [codes::threshold $names $rows]
+    set toprst [waveform::column $names toprst]
+    set x [waveform::column $names x]
+    set y [waveform::column $names y]
+    set rises [waveform::rising $rows $toprst $threshold]
+    set peak -1e300
+    set peak_time 0
+    set margin 1e300
+    set slowest {}
+    set conversion 0
+    foreach fall [waveform::falling $rows $toprst $threshold] {
+        set end {}
+        foreach rise $rises {
+            if {$rise > $fall} {
+                set end $rise
+                break
+            }
+        }
+        if {$end eq {}} {
+            continue
+        }
+        incr conversion
+
+        # Take the peak over the whole search
+        set first [waveform::index $rows [expr {$fall + $period}]]
+        set last [waveform::index $rows $end]
+        for {set index $first} {$index < $last} {incr index} {
+            set value [lindex $rows $index $x]
+            if {$value > $peak} {
+                set peak $value
+                set peak_time [lindex $rows $index 0]
+            }
+        }
+
+        # Time each trial's settling against its decision
+        for {set trial 0} {$trial < 10} {incr trial} {
+            set start [expr {$fall + (1 + $trial) * $period}]
+            set decision [expr {$start + $period / 2.0 - $before_decision}]
+            set final [expr {[waveform::at $rows $x $decision] - [waveform::at $rows $y $decision]}]
+            set settled $start
+            set last_row [waveform::index $rows $decision]
+            for {set index [waveform::index $rows $start]} {$index < $last_row} {incr index} {
+                set row [lindex $rows $index]
+                if {abs([lindex $row $x] - [lindex $row $y] - $final) > $settle_tolerance} {
+                    set settled [lindex $rows [expr {$index + 1}] 0]
+                }
+            }
+            if {$decision - $settled < $margin} {
+                set margin [expr {$decision - $settled}]
+                set slowest [list $conversion [expr {9 - $trial}]]
+            }
+        }
+    }
+    if {$conversion == 0} {
+        error "no search runs from a fall of TOPRST to its rise"
+    }
+    return [list $peak $peak_time $margin {*}$slowest]
 }
 
 # Return the code that the controller must give for a raw code
@@ -191,22 +281,29 @@ proc codes::summary {path} {
 
     # Check the correction against the raw codes
     set raws [codes::raw $path]
-    if {[llength $raws] != $calibrations + $levels} {
-        error "[llength $raws] conversions reached R15, [expr {$calibrations + $levels}] expected"
+    lassign [codes::calibration $raws] shifts offset refused
+    set made [expr {$calibrations + [llength $refused]}]
+    if {[llength $raws] != $made + $levels} {
+        error "[llength $raws] conversions reached R15, [expr {$made + $levels}] expected"
     }
-    lassign [codes::calibration $raws] shifts offset
     set index 0
     set worst_shift 0
-    foreach shift $shifts {
+    foreach shift $refused {
         incr index
-        puts [format "calibration %d, raw %d, code shift %+d LSB" $index [expr {$shift + 64}] $shift]
+        puts [format "calibration result %d refused, raw %d, code shift %+d LSB" $index [expr {$shift + 64}] $shift]
+    }
+    foreach shift [concat $shifts $refused] {
         if {abs($shift) > $worst_shift} {
             set worst_shift [expr {abs($shift)}]
         }
     }
+    foreach shift $shifts {
+        incr index
+        puts [format "calibration %d, raw %d, code shift %+d LSB" $index [expr {$shift + 64}] $shift]
+    }
     puts [format "offset applied %+d LSB" $offset]
     puts [format "reset gate at the first sampling instant %.3f V" [codes::first_sample_gate $path]]
-    foreach conversion $conversions entry [lrange $raws $calibrations end] {
+    foreach conversion $conversions entry [lrange $raws $made end] {
         set code [lindex $conversion 1]
         set raw [lindex $entry 1]
         set expected [codes::corrected $raw $offset]
@@ -216,10 +313,18 @@ proc codes::summary {path} {
     }
 
     lassign [codes::errors $conversions] errors worst
-    foreach conversion $conversions error $errors entry [lrange $raws $calibrations end] {
+    foreach conversion $conversions error $errors entry [lrange $raws $made end] {
         lassign $conversion level code
         puts [format "level %.3f V, raw %4d, code %4d, error %+.2f LSB" $level [lindex $entry 1] $code $error]
     }
+
+    # Report the search
+    lassign [codes::search $path] peak peak_time margin conversion bit
+    puts [format "x_search_peak_v = %.3f" $peak]
+    puts [format "X peaks at %.3f V at %.1f ns, during a search" $peak [expr {$peak_time * 1e9}]]
+    puts [format "settle_margin_ns = %.1f" [expr {$margin * 1e9}]]
+    puts [format "the slowest trial, bit %d of conversion %d, settles within half an LSB %.1f ns before it is read" \
+        $bit $conversion [expr {$margin * 1e9}]]
     puts "cal_shift_lsb = $worst_shift"
     puts [format "total_error_lsb = %.3f" $worst]
 }

@@ -182,17 +182,30 @@ proc flow::main {work} {
     flow::build $work
 
     # Time each corner alone with the derate
+    # Setup and hold take the worst of every path group, the reset release's recovery and removal
+    # checks included, which are also reported alone.
     foreach {corner lib} $corners {
         set setup [file join $sta_dir setup_$corner.rpt]
         set hold [file join $sta_dir hold_$corner.rpt]
+        set recovery [file join $sta_dir recovery_$corner.rpt]
+        set removal [file join $sta_dir removal_$corner.rpt]
         flow::session $work $corner [file join $lib_dir $lib] [join [list \
+            {set sta_recovery_removal_checks_enabled 1} \
             {set_timing_derate -early 0.95} \
             {set_timing_derate -late 1.05} \
             "report_checks -path_delay max -digits 3 > $setup" \
-            "report_checks -path_delay min -digits 3 > $hold"] \n]
+            "report_checks -path_delay min -digits 3 > $hold" \
+            "report_checks -path_delay max -path_group asynchronous -digits 3 > $recovery" \
+            "report_checks -path_delay min -path_group asynchronous -digits 3 > $removal"] \n]
         set slack(setup_$corner) [flow::worst_slack $setup]
         set slack(hold_$corner) [flow::worst_slack $hold]
-        puts "flow: $corner corner, setup $slack(setup_$corner) ns, hold $slack(hold_$corner) ns"
+        set recovery_slack [flow::worst_slack $recovery]
+        set removal_slack [flow::worst_slack $removal]
+        if {$recovery_slack < $slack(setup_$corner) || $removal_slack < $slack(hold_$corner)} {
+            error "the $corner corner's setup or hold report leaves out a worse recovery or removal check"
+        }
+        puts "flow: $corner corner, setup $slack(setup_$corner) ns, hold $slack(hold_$corner) ns,\
+            recovery of the reset release $recovery_slack ns, removal $removal_slack ns"
     }
 
     # Check the routing and the power at the typical corner

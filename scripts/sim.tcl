@@ -6,15 +6,20 @@ source [file join $root scripts codes.tcl]
 namespace eval sim {
     variable corners {tt ss ff sf fs}
     variable clocks {power release}
+    variable releases {fall edge}
     variable vref 1.2
 }
 
-# Check the requested corner, supply, temperature and clock start
-proc sim::check {corner supply temperature {clock power}} {
+# Check the requested corner, supply, temperature, clock start and reset release
+proc sim::check {corner supply temperature {clock power} {release fall}} {
     variable corners
     variable clocks
+    variable releases
     if {[lsearch -exact $clocks $clock] < 0} {
         error "unknown clock start '$clock', use one of: $clocks"
+    }
+    if {[lsearch -exact $releases $release] < 0} {
+        error "unknown reset release '$release', use one of: $releases"
     }
     if {[lsearch -exact $corners $corner] < 0} {
         error "unknown corner '$corner', use one of: $corners"
@@ -52,7 +57,7 @@ proc sim::extract {root cells} {
 
 # Write the deck with the kit's models for the corner in front of the bench
 # Each drawn cell comes from its extracted netlist in place of its schematic.
-proc sim::deck {root folder corner supply temperature clock {drawn {}}} {
+proc sim::deck {root folder corner supply temperature clock {drawn {}} {release fall}} {
     variable vref
     global env
     set channel [open [file join $root benches convert.sp] r]
@@ -67,8 +72,13 @@ proc sim::deck {root folder corner supply temperature clock {drawn {}}} {
     }
     set bench [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $bench]
     if {$clock eq "release"} {
-        if {![regsub -line {^\.param clock_start=.*$} $bench {.param clock_start=759.5n} bench]} {
+        if {![regsub -line {^\.param clock_start=.*$} $bench {.param clock_start=634.5n} bench]} {
             error "the convert bench has no clock_start parameter"
+        }
+    }
+    if {$release eq "edge"} {
+        if {![regsub -line {^\.param release=.*$} $bench {.param release=634.9n} bench]} {
+            error "the convert bench has no release parameter"
         }
     }
     set lines [split $bench "\n"]
@@ -89,24 +99,24 @@ proc sim::deck {root folder corner supply temperature clock {drawn {}}} {
 }
 
 # Run ngspice and report the codes
-proc sim::run {root corner supply temperature {clock power}} {
+proc sim::run {root corner supply temperature {clock power} {release fall}} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    sim::check $corner $supply $temperature $clock
+    sim::check $corner $supply $temperature $clock $release
     set vvp [file join $root build rtl carvolt_ctrl_cosim.vvp]
     if {![file exists $vvp]} {
         error "the controller is not built ($vvp), run make rtl"
     }
-    set folder [file join $root build sim "${corner}_${supply}V_${temperature}C_clock_$clock"]
+    set folder [file join $root build sim "${corner}_${supply}V_${temperature}C_clock_${clock}_release_$release"]
     file delete -force $folder
     file mkdir $folder
     set drawn [sim::drawn $root]
     sim::extract $root $drawn
-    sim::deck $root $folder $corner $supply $temperature $clock $drawn
+    sim::deck $root $folder $corner $supply $temperature $clock $drawn $release
 
-    puts "sim: convert bench at $corner, $supply V, $temperature C, clock from $clock, in $folder"
+    puts "sim: convert bench at $corner, $supply V, $temperature C, clock from $clock, reset released at a $release, in $folder"
     set start [clock seconds]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
     puts "sim: ngspice took [expr {[clock seconds] - $start}] s"
@@ -128,8 +138,8 @@ proc sim::run {root corner supply temperature {clock power}} {
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 3 || [llength $argv] > 4} {
-        puts stderr "usage: tclsh scripts/sim.tcl CORNER VDD TEMP \[power|release\]"
+    if {[llength $argv] < 3 || [llength $argv] > 5} {
+        puts stderr "usage: tclsh scripts/sim.tcl CORNER VDD TEMP \[power|release\] \[fall|edge\]"
         exit 2
     }
     if {[catch {sim::run $root {*}$argv} message]} {

@@ -84,7 +84,7 @@ proc stimulus::events {conversions} {
             set seen_normal 1
         }
     }
-    set state [dict create toprst 1 hold 1 track 0 cal 0 latch 0]
+    set state [dict create toprst 1 hold 0 track 0 cal 0 latch 0]
     set dac $pedestal
     for {set bit 0} {$bit < 10} {incr bit} {
         dict set state d$bit [expr {($dac >> $bit) & 1}]

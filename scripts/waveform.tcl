@@ -52,18 +52,8 @@ proc waveform::at {rows column time} {
     if {$time <= [lindex $rows 0 0]} {
         return [lindex $rows 0 $column]
     }
-
-    # Find the first row at or after the time
-    set low 0
-    set high $last
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $rows $middle 0] < $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    set high [waveform::index $rows $time]
+    set low [expr {$high - 1}]
     set t0 [lindex $rows $low 0]
     set t1 [lindex $rows $high 0]
     set v0 [lindex $rows $low $column]
@@ -72,6 +62,28 @@ proc waveform::at {rows column time} {
         return $v1
     }
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Return the index of the first row at or after a time, or the row count past the end
+proc waveform::index {rows time} {
+    set count [llength $rows]
+    if {$count == 0 || [lindex $rows end 0] < $time} {
+        return $count
+    }
+    if {[lindex $rows 0 0] >= $time} {
+        return 0
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] < $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
 }
 
 # List the times at which a column crosses a threshold in one direction

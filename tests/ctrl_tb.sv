@@ -4,7 +4,6 @@
 module ctrl_tb;
 
   localparam real PERIOD = 62.5;
-  localparam int CAL_CONVERSIONS = 4;
   localparam int MAX_CONVERSIONS = 32;
   localparam logic [9:0] PEDESTAL = 10'b00_0100_0000;
 
@@ -41,6 +40,7 @@ module ctrl_tb;
   // Scenario, one entry per conversion after reset
   real conv_input  [0:MAX_CONVERSIONS - 1];
   real conv_offset [0:MAX_CONVERSIONS - 1];
+  bit  calibration [0:MAX_CONVERSIONS - 1];
   int  conversions;
 
   // Expected codes, filled in before each run
@@ -156,8 +156,7 @@ module ctrl_tb;
   // Model of the conversion result
   function automatic int raw_of(input int n);
     real threshold;
-    threshold = (n < CAL_CONVERSIONS) ? 64.0 + conv_offset[n]
-                                      : conv_input[n] + conv_offset[n];
+    threshold = calibration[n] ? 64.0 + conv_offset[n] : conv_input[n] + conv_offset[n];
     if (threshold < 0.0) return 0;
     return clamp($rtoi($floor(threshold)));
   endfunction
@@ -218,11 +217,12 @@ module ctrl_tb;
   endtask
 
   // Assert reset and check the reset state
-  // Reset is asserted at R8 + 10 ns, when the sampling window is closed,
-  // and released 10 ns after a falling edge.
+  // Reset is asserted at R8 + 10 ns, when the sampling window is closed, and released 10 ns
+  // after a falling edge. The synchroniser holds the reset state over the next two rising
+  // edges, and the third is R0.
   task automatic reset_and_start;
     outputs_t want;
-    want = {PEDESTAL, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 10'd0, 1'b0, 1'b1};
+    want = {PEDESTAL, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 10'd0, 1'b0, 1'b1};
     if (running) begin
       wait (snapped >= 0 && snapped % 32 == 16);
       #5;
@@ -239,10 +239,16 @@ module ctrl_tb;
           $sformatf("got %b", outputs));
     @(negedge clk);
     #10;
+    rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #5;
+    check("reset state held until the synchroniser releases", outputs === want,
+          $sformatf("got %b", outputs));
+    @(negedge clk);
+    #1;
     half = -1;
     snapped = -1;
     running = 1'b1;
-    rst_n = 1'b1;
   endtask
 
   // Run one scenario and check each conversion as it completes
@@ -263,7 +269,7 @@ module ctrl_tb;
       last_trial = snap[32 * n + 29];
       raw_seen = {last_trial.dac[9:1], ~comp_snap[32 * n + 29]};
       result = snap[32 * n + 30];
-      if (n < CAL_CONVERSIONS) begin
+      if (calibration[n]) begin
         check($sformatf("conversion %0d, calibration raw %0d (offset %0.2f)",
                         n, expected_raw[n], conv_offset[n]),
               raw_seen == expected_raw[n], $sformatf("raw %0d", raw_seen));
@@ -280,21 +286,32 @@ module ctrl_tb;
                     normal, normal),
           done_pulses - pulses_at_start == normal,
           $sformatf("%0d pulses", done_pulses - pulses_at_start));
+    check("scenario lists the calibration conversions the controller makes",
+          scenario_faults == 0, $sformatf("%0d faults", scenario_faults));
+    scenario_faults = 0;
   endtask
 
   task automatic calibrate_with(input real c0, input real c1, input real c2,
                                 input real c3);
-    for (int n = 0; n < CAL_CONVERSIONS; n++) conv_input[n] = 0.0;
-    conv_offset[0] = c0;
-    conv_offset[1] = c1;
-    conv_offset[2] = c2;
-    conv_offset[3] = c3;
-    conversions = CAL_CONVERSIONS;
+    conversions = 0;
+    calibrate_again(c0);
+    calibrate_again(c1);
+    calibrate_again(c2);
+    calibrate_again(c3);
+  endtask
+
+  // Add one more calibration conversion, for a run in which the controller refuses a result
+  task automatic calibrate_again(input real c);
+    conv_input[conversions] = 0.0;
+    conv_offset[conversions] = c;
+    calibration[conversions] = 1'b1;
+    conversions++;
   endtask
 
   task automatic then_convert(input real vin, input real c);
     conv_input[conversions] = vin;
     conv_offset[conversions] = c;
+    calibration[conversions] = 1'b0;
     conversions++;
   endtask
 
@@ -356,8 +373,26 @@ module ctrl_tb;
     then_convert(300.5, -1.75);
     run("calibration sum 256 - 7, correction -2", 0);
 
-    // Large offset
+    // One calibration result outside 64 +- 15, refused and converted again
+    calibrate_with(0.0, 30.0, 2.0, -1.0);
+    calibrate_again(1.0);
+    then_convert(300.5, 0.5);
+    run("one calibration result refused", 0);
+
+    // Results at the edges of the accepted range
+    calibrate_with(15.0, -15.0, 15.0, -15.0);
+    then_convert(300.5, 0.0);
+    run("calibration results at 64 + 15 and 64 - 15 kept", 0);
+
+    calibrate_with(16.0, -16.0, 0.0, 0.0);
+    calibrate_again(0.0);
+    calibrate_again(0.0);
+    then_convert(300.5, 0.0);
+    run("calibration results at 64 + 16 and 64 - 16 refused", 0);
+
+    // Large offset, refused four times and then kept
     calibrate_with(40.0, 40.0, 40.0, 40.0);
+    for (int i = 0; i < 4; i++) calibrate_again(40.0);
     then_convert(10.5, 40.0);
     then_convert(983.5, 40.0);
     then_convert(0.5, 40.0);

@@ -4,8 +4,10 @@
 module logic_tb;
 
   localparam real PERIOD = 62.5;
-  localparam int CAL_CONVERSIONS = 4;
   localparam int MAX_CONVERSIONS = 24;
+
+  // Calibration conversions of a run in which no result is refused
+  localparam int CAL_CONVERSIONS = 4;
   localparam logic [9:0] PEDESTAL = 10'b00_0100_0000;
 
   typedef struct packed {
@@ -20,7 +22,7 @@ module logic_tb;
     logic       calibrating;
   } outputs_t;
 
-  localparam outputs_t RESET_STATE = {PEDESTAL, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 10'd0, 1'b0, 1'b1};
+  localparam outputs_t RESET_STATE = {PEDESTAL, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 10'd0, 1'b0, 1'b1};
 
   real        vin = 0.0;
   real        vref = 1.2;
@@ -50,6 +52,7 @@ module logic_tb;
   // The shift is the code shift that the planted comparator offset causes, in LSB.
   real level [0:MAX_CONVERSIONS - 1];
   real shift [0:MAX_CONVERSIONS - 1];
+  bit  calibration [0:MAX_CONVERSIONS - 1];
   int  conversions;
 
   // Expected and observed codes
@@ -102,9 +105,10 @@ module logic_tb;
   endtask
 
   // Position in the run
-  // rises counts rising edges since reset release, so R0 of conversion n is rise 16 n.
+  // rises counts rising edges from R0 of the first conversion, so R0 of conversion n is rise 16 n.
   bit running = 1'b0;
   bit in_reset = 1'b0;
+  bit sweeping = 1'b0;
   int rises = -1;
   int half = -1;
   int snapped = -1;
@@ -116,7 +120,7 @@ module logic_tb;
   task automatic apply(input int n);
     if (n < 0 || n >= conversions) return;
     dut.analog.comparator_offset = -shift[n] * lsb_x;
-    vin = (n < CAL_CONVERSIONS) ? 0.0 : level[n] * lsb_pin;
+    vin = calibration[n] ? 0.0 : level[n] * lsb_pin;
   endtask
 
   always @(posedge clk) begin : count_and_drive
@@ -148,7 +152,7 @@ module logic_tb;
 
   always @(clk) begin : record
     int index;
-    if (running || in_reset) begin
+    if (running || in_reset || sweeping) begin
       if (running) half++;
       index = half;
       #5;
@@ -157,7 +161,7 @@ module logic_tb;
         comp_snap[index] = dut.comp;
         snapped = index;
       end
-      if (running || in_reset)
+      if (running || in_reset || sweeping)
         sample_unknowns($sformatf("%0s + 5 ns at %0t", clk ? "rising edge" : "falling edge",
                                   $realtime));
     end
@@ -190,19 +194,15 @@ module logic_tb;
   realtime clash_start = 0;
   realtime done_rise = 0;
 
-  // Time the overlaps
-  // A reset asserted while the window is open raises HOLD and clears TRACK at the same instant,
-  // in an order that is the simulator's choice, so only an overlap that lasts is counted.
+  // Count every instant at which HOLD and TRACK are both high, reset included
   always @(dut.hold, dut.track) begin
     if (dut.hold === 1'b1 && dut.track === 1'b1) begin
       if (!overlapping) overlap_start = $realtime;
       overlapping = 1'b1;
     end else if (overlapping) begin
       overlapping = 1'b0;
-      if ($realtime > overlap_start) begin
-        overlaps++;
-        $display("MONITOR  hold and track both high from %0t to %0t", overlap_start, $realtime);
-      end
+      overlaps++;
+      $display("MONITOR  hold and track both high from %0t to %0t", overlap_start, $realtime);
     end
   end
 
@@ -218,14 +218,15 @@ module logic_tb;
   end
 
   // Open the window only at F0 and close it at F4 or in reset
-  function automatic bit window_fault(input string name, input bit rising, input bit calibration);
+  function automatic bit window_fault(input string name, input bit rising, input bit in_calibration);
     int n, k;
     n = conversion_now();
     k = cycle_now();
+    if (sweeping) return 1'b0;
     if (rst_n !== 1'b1) begin
       if (!rising) return 1'b0;
     end else if (rising) begin
-      if (last_fall == $realtime && k == 0 && (n < CAL_CONVERSIONS) == calibration) return 1'b0;
+      if (last_fall == $realtime && k == 0 && calibrates(n) == in_calibration) return 1'b0;
     end else if (last_fall == $realtime && k == 4) begin
       return 1'b0;
     end
@@ -255,8 +256,10 @@ module logic_tb;
     int n;
     n = conversion_now();
     done_rise = $realtime;
-    if (calibrating !== 1'b0 || last_rise != $realtime || cycle_now() != 15 ||
-        n < CAL_CONVERSIONS) begin
+    if (sweeping) begin
+      if (calibrating !== 1'b0) done_faults++;
+    end else if (calibrating !== 1'b0 || last_rise != $realtime || cycle_now() != 15 ||
+        calibrates(n)) begin
       done_faults++;
       $display("MONITOR  done rose at %0t, conversion %0d cycle %0d, calibrating %b", $realtime, n,
                cycle_now(), calibrating);
@@ -271,11 +274,13 @@ module logic_tb;
     end
   end
 
-  // Drop CALIBRATING only at R15 of the fourth calibration and raise it only in reset
+  // Drop CALIBRATING only at R15 of the last calibration and raise it only in reset
   always @(calibrating) begin
-    if (calibrating === 1'b0 &&
-        (!rst_n || last_rise != $realtime || conversion_now() != CAL_CONVERSIONS - 1 ||
-         cycle_now() != 15)) begin
+    if (sweeping) begin
+      if (calibrating === 1'b1 && rst_n !== 1'b0) calibrating_faults++;
+    end else if (calibrating === 1'b0 &&
+        (!rst_n || last_rise != $realtime || !calibrates(conversion_now()) ||
+         calibrates(conversion_now() + 1) || cycle_now() != 15)) begin
       calibrating_faults++;
       $display("MONITOR  calibrating fell at %0t, conversion %0d cycle %0d", $realtime,
                conversion_now(), cycle_now());
@@ -290,7 +295,7 @@ module logic_tb;
   // floor of the input in LSB plus the shift, less the sampled kT/C error.
   function automatic int raw_of(input int n);
     real threshold;
-    threshold = ((n < CAL_CONVERSIONS) ? 64.0 : level[n]) + shift[n] - sampled_error[n] / lsb_x;
+    threshold = (calibration[n] ? 64.0 : level[n]) + shift[n] - sampled_error[n] / lsb_x;
     if (threshold < 0.0) return 0;
     return clamp($rtoi($floor(threshold)));
   endfunction
@@ -328,9 +333,9 @@ module logic_tb;
           $sformatf("%0d mismatches, first %s", misses, first));
   endtask
 
-  // Assert reset, hold it, and release it so that the next rising edge is R0
-  // With a stopped clock the clock starts half a period after release, so its first rising
-  // edge is R0.
+  // Assert reset, hold it, and release it 10 ns after a falling edge
+  // The synchroniser holds the reset state over the next two rising edges, and the third is R0.
+  // With a stopped clock the clock starts half a period after release.
   task automatic reset_and_release(input bit stop_clock);
     running = 1'b0;
     in_reset = 1'b1;
@@ -366,8 +371,6 @@ module logic_tb;
     half = -1;
     snapped = -1;
     apply(0);
-    in_reset = 1'b0;
-    running = 1'b1;
     rst_n = 1'b1;
     #1;
     sample_unknowns("1 ns after reset is released");
@@ -375,6 +378,14 @@ module logic_tb;
       #(PERIOD / 2.0 - 1.0);
       clock_enable = 1'b1;
     end
+    repeat (2) @(posedge clk);
+    #5;
+    check($sformatf("reset state held until the synchroniser releases, at %0t", $realtime - 5),
+          outputs === RESET_STATE, $sformatf("got %b", outputs));
+    @(negedge clk);
+    #1;
+    in_reset = 1'b0;
+    running = 1'b1;
   endtask
 
   // Run one scenario and check each conversion as it completes
@@ -397,7 +408,7 @@ module logic_tb;
       raw_seen[n] = {last_trial.dac[9:1], ~comp_snap[32 * n + 29]};
       result = snap[32 * n + 30];
       dout_seen[n] = result.dout;
-      if (n < CAL_CONVERSIONS) begin
+      if (calibration[n]) begin
         check($sformatf("conversion %0d, calibration raw %0d (shift %+.2f)", n, expected_raw[n],
                         shift[n]),
               raw_seen[n] == expected_raw[n], $sformatf("raw %0d", raw_seen[n]));
@@ -412,9 +423,9 @@ module logic_tb;
                 dout_seen[n] == true_code[n], $sformatf("dout %0d", dout_seen[n]));
       end
       check($sformatf("conversion %0d, %0d done, %0d track and %0d cal pulses", n,
-                      n >= CAL_CONVERSIONS, n >= CAL_CONVERSIONS, n < CAL_CONVERSIONS),
-            done_count[n] == (n >= CAL_CONVERSIONS) && track_count[n] == (n >= CAL_CONVERSIONS)
-            && cal_count[n] == (n < CAL_CONVERSIONS),
+                      !calibration[n], !calibration[n], calibration[n]),
+            done_count[n] == !calibration[n] && track_count[n] == !calibration[n]
+            && cal_count[n] == calibration[n],
             $sformatf("%0d done, %0d track, %0d cal", done_count[n], track_count[n],
                       cal_count[n]));
     end
@@ -425,24 +436,36 @@ module logic_tb;
       #(abort_ns - ($realtime - start));
       $display("-- reset in conversion %0d, %.2f ns after its R0", abort_at, $realtime - start);
     end
+    check($sformatf("%s: the scenario lists the calibration conversions the controller makes",
+                    title), scenario_faults == 0, $sformatf("%0d faults", scenario_faults));
+    scenario_faults = 0;
     $display("-- %s: %0d passed, %0d failed so far", title, passed, failed);
   endtask
 
   task automatic calibrate_with(input real c0, input real c1, input real c2, input real c3);
-    shift[0] = c0;
-    shift[1] = c1;
-    shift[2] = c2;
-    shift[3] = c3;
     for (int n = 0; n < MAX_CONVERSIONS; n++) begin
       level[n] = 0.0;
       true_code[n] = -1;
     end
-    conversions = CAL_CONVERSIONS;
+    conversions = 0;
+    calibrate_again(c0);
+    calibrate_again(c1);
+    calibrate_again(c2);
+    calibrate_again(c3);
+  endtask
+
+  // Add one more calibration conversion, for a run in which the controller refuses a result
+  task automatic calibrate_again(input real code_shift);
+    level[conversions] = 0.0;
+    shift[conversions] = code_shift;
+    calibration[conversions] = 1'b1;
+    conversions++;
   endtask
 
   task automatic then_convert(input real lsb, input real code_shift);
     level[conversions] = lsb;
     shift[conversions] = code_shift;
+    calibration[conversions] = 1'b0;
     conversions++;
   endtask
 
@@ -464,6 +487,52 @@ module logic_tb;
   function automatic bit in_range(input real lsb, input real code_shift);
     return lsb + code_shift >= 0.0 && lsb + code_shift < 1024.0;
   endfunction
+
+  // Release reset at one phase of the clock period and check the calibration that follows
+  // The phase counts from a rising edge. A release that the first synchroniser stage misses
+  // waits one more edge, which only a release on the edge itself may cause. The run plants a
+  // shift of +3 LSB, so four kept calibration results of 67 give DOUT 300 for 300.5 LSB.
+  task automatic release_at(input real phase);
+    realtime edge_time, release_time, first_r0, calibrated;
+    int late;
+    sweeping = 1'b1;
+    rst_n = 1'b0;
+    dut.analog.comparator_offset = -3.25 * lsb_x;
+    vin = 0.0;
+    #1;
+    check($sformatf("reset state 1 ns after rst_n falls at %0t", $realtime - 1),
+          outputs === RESET_STATE, $sformatf("got %b", outputs));
+    repeat (3) @(posedge clk);
+    edge_time = $realtime;
+    #(phase);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    first_r0 = edge_time + ((phase > 0.0) ? 3.0 : 2.0) * PERIOD;
+
+    // Find R0 from the first sampling window, which CAL opens at F0
+    @(posedge dut.cal);
+    late = $rtoi(($realtime - PERIOD / 2.0 - first_r0) / PERIOD + 0.5);
+    check($sformatf("release %.3f ns after a rising edge: R0 on the third edge after release%0s",
+                    phase, (phase == 0.0) ? ", or the fourth" : ""),
+          $realtime - PERIOD / 2.0 - (first_r0 + late * PERIOD) == 0.0 &&
+          (late == 0 || (late == 1 && phase == 0.0)),
+          $sformatf("first F0 at %0t, release at %0t", $realtime, release_time));
+    first_r0 = first_r0 + late * PERIOD;
+
+    // Four kept calibrations, then one conversion at 300.5 LSB
+    @(negedge calibrating);
+    calibrated = $realtime;
+    check($sformatf("release %.3f ns after a rising edge: four calibration conversions", phase),
+          calibrated == first_r0 + 3.0 * 16.0 * PERIOD + 15.0 * PERIOD,
+          $sformatf("calibrating fell at %0t", calibrated));
+    #(first_r0 + 4.0 * 16.0 * PERIOD + 5.0 - $realtime);
+    vin = 300.5 * lsb_pin;
+    @(posedge done);
+    #1;
+    check($sformatf("release %.3f ns after a rising edge: offset +3 removed, DOUT 300", phase),
+          dout === 10'd300, $sformatf("dout %0d", dout));
+    sweeping = 1'b0;
+  endtask
 
   // Start the clock at power-up, or with +clock_from_release only at reset release
   bit clock_from_release;
@@ -580,6 +649,29 @@ module logic_tb;
     calibrate_with(0.25, 0.25, 0.25, 0.25);
     then_convert(511.5, 0.0);
     run("fresh calibration after a reset in the track window", 1'b0, 1'b0, -1, 0.0);
+
+    // A calibration result outside 64 +- 15 is refused and converted again
+    calibrate_with(0.25, 30.25, 2.25, -0.75);
+    calibrate_again(1.25);
+    then_convert(300.5, 0.75);
+    run("one calibration result refused", 1'b0, 1'b0, -1, 0.0);
+    check("the refused result leaves the correction at +1", dout_seen[5] == 300,
+          $sformatf("dout %0d", dout_seen[5]));
+
+    // A shift beyond the accepted range is refused four times and then kept
+    calibrate_with(20.25, 20.25, 20.25, 20.25);
+    for (int i = 0; i < 4; i++) calibrate_again(20.25);
+    then_convert(300.5, 20.25);
+    run("shift of +20 LSB, refused four times and kept", 1'b0, 1'b0, -1, 0.0);
+    check("a +20 LSB shift is still corrected after four refusals", dout_seen[8] == 300,
+          $sformatf("dout %0d", dout_seen[8]));
+
+    // Release reset at every phase of the clock period, the edge itself and 1 ps around it
+    $display("-- reset release at every phase of the clock period");
+    release_at(0.0);
+    release_at(0.001);
+    for (int step = 1; step < 25; step++) release_at(2.5 * step);
+    release_at(PERIOD - 0.001);
 
     // Report the monitors
     $display("-- monitors over every run");

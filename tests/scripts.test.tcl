@@ -60,7 +60,7 @@ proc write_run {path levels raws codes args} {
     }
     lappend times [expr {$start + $count * 1e-6 + 100e-9}]
     set columns {time done calibrating dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vin_src
-        toprst comp d9 d8 d7 d6 d5 d4 d3 d2 d1 resetg}
+        toprst comp d9 d8 d7 d6 d5 d4 d3 d2 d1 resetg x y}
     set kept {}
     foreach column $columns {
         if {[lsearch -exact $option(drop) $column] < 0} {
@@ -92,6 +92,8 @@ proc write_run {path levels raws codes args} {
         set level [expr {$normal >= 0 && $normal < [llength $levels] ? [lindex $levels $normal] : 0.0}]
         set value(vin_src) $level
         set value(resetg) $option(gate)
+        set value(x) 1.2
+        set value(y) 1.2
         set row {}
         foreach column $kept {
             lappend row $value($column)
@@ -315,6 +317,26 @@ check "sum 258 rounds +0.5 up to +1 ($offset)" {$offset == 1}
 check "saturation at 0" {[codes::corrected 5 10] == 0}
 check "saturation at 1023" {[codes::corrected 1020 -6] == 1023}
 
+puts "codes: refused calibration results"
+lassign [codes::calibration {{1 64} {1 94} {1 63} {1 65} {1 64} {0 300}}] shifts offset refused
+check "raw 94 refused, the next four kept ($shifts, $refused)" {$shifts eq {0 -1 1 0} && $refused eq {30}}
+check "the refused result leaves the offset at 0 ($offset)" {$offset == 0}
+lassign [codes::calibration {{1 79} {1 49} {1 79} {1 49} {0 300}}] shifts offset refused
+check "raw 79 and 49 are kept ($shifts)" {$shifts eq {15 -15 15 -15} && $refused eq {}}
+lassign [codes::calibration {{1 80} {1 48} {1 64} {1 64} {1 64} {1 64} {0 300}}] shifts offset refused
+check "raw 80 and 48 are refused ($refused)" {$refused eq {16 -16} && $shifts eq {0 0 0 0}}
+set raws {}
+for {set n 0} {$n < 8} {incr n} {
+    lappend raws {1 84}
+}
+lassign [codes::calibration [concat $raws {{0 300}}]] shifts offset refused
+check "a shift of +20 is refused four times, then kept, offset +20 ($offset)" \
+    {[llength $refused] == 4 && $shifts eq {20 20 20 20} && $offset == 20}
+check_fails "a fifth calibration after four kept results" {codes::calibration {{1 64} {1 64} {1 64} {1 64} {1 64} {0 300}}}
+check_fails "a normal conversion before four kept results" {codes::calibration {{1 64} {1 94} {1 64} {1 64} {0 300}}}
+write_run $path $levels {64 94 63 65 64 975 25 738 262 500} {975 25 738 262 500} calibrations 5
+check "report accepts a run with one refused result" {![catch {codes::report $path}]}
+
 puts "codes: calibration, worst shift in both orders"
 proc worst_shift {path} {
     set channel [open |[list tclsh [file join $::root scripts codes.tcl] $path] r]
@@ -331,6 +353,80 @@ check "worst is the earlier +5 LSB ($shift)" {$shift eq "5"}
 write_run $path $levels {65 64 62 57 976 26 739 263 501} {978 28 741 265 503}
 set shift [worst_shift $path]
 check "worst is the later -7 LSB ($shift)" {$shift eq "7"}
+
+write_run $path $levels {64 94 63 65 64 975 25 738 262 500} {975 25 738 262 500} calibrations 5
+set shift [worst_shift $path]
+check "worst is the refused +30 LSB ($shift)" {$shift eq "30"}
+
+puts "codes: search peak and trial settling, known answers"
+# Write a search waveform
+# Each conversion lasts 1 us from R0 at 1 us. TOPRST falls at R4 and rises at R15. In trial j
+# (bit 9 - j) of conversion n X - Y settles from an excursion that ends at the given time after
+# the trial's start, and X peaks at the given level between the last decision and R15.
+proc write_search {path settles peaks {excursion 1e-3}} {
+    set channel [open $path w]
+    puts $channel "time toprst calibrating x y"
+    set rows {}
+    set count [llength $settles]
+    for {set n 0} {$n < $count} {incr n} {
+        set r0 [expr {1e-6 + $n * 1e-6}]
+        set fall [expr {$r0 + 250e-9}]
+        set rise [expr {$r0 + 937.5e-9}]
+        lappend rows [list [expr {$r0 + 1e-9}] 1.8 1.8 1.2 1.2]
+        lappend rows [list [expr {$fall - 1e-12}] 1.8 1.8 1.2 1.2]
+        lappend rows [list [expr {$fall + 1e-12}] 0 1.8 1.2 1.2]
+        lappend rows [list [expr {$fall + 668e-9}] 0 1.8 1.2 1.2]
+        lappend rows [list [expr {$fall + 670e-9}] 0 1.8 [lindex $peaks $n] 1.2]
+        lappend rows [list [expr {$fall + 672e-9}] 0 1.8 1.2 1.2]
+        for {set trial 0} {$trial < 10} {incr trial} {
+            set start [expr {$fall + (1 + $trial) * 62.5e-9}]
+            set settle [lindex $settles $n $trial]
+            lappend rows [list [expr {$start + 1e-9}] 0 1.8 [expr {1.2 + $excursion}] 1.2]
+            lappend rows [list [expr {$start + $settle - 1e-12}] 0 1.8 [expr {1.2 + $excursion}] 1.2]
+            lappend rows [list [expr {$start + $settle}] 0 1.8 1.2 1.2]
+            lappend rows [list [expr {$start + 40e-9}] 0 1.8 1.2 1.2]
+        }
+        lappend rows [list [expr {$rise - 1e-12}] 0 1.8 1.2 1.2]
+        lappend rows [list [expr {$rise + 1e-12}] 1.8 1.8 1.2 1.2]
+    }
+    lappend rows [list [expr {1e-6 + $count * 1e-6}] 1.8 1.8 1.2 1.2]
+    puts $channel "0 1.8 1.8 1.2 1.2"
+    foreach row [lsort -real -index 0 $rows] {
+        puts $channel $row
+    }
+    close $channel
+}
+set fast [lrepeat 10 5e-9]
+set slow [lreplace $fast 3 3 20e-9]
+set path [file join $work search.txt]
+write_search $path [list $fast $slow] {1.5 1.9}
+lassign [codes::search $path] peak when margin conversion bit
+check "X peaks at 1.9 V in the second search ($peak)" {abs($peak - 1.9) < 1e-9}
+check "bit 6 of conversion 2 settles 10.25 ns before it is read ($margin, $conversion, $bit)" \
+    {abs($margin - 10.25e-9) < 0.01e-9 && $conversion == 2 && $bit == 6}
+write_search $path [list $slow $fast] {1.9 1.5}
+lassign [codes::search $path] peak when margin conversion bit
+check "the same from the first conversion ($peak, $margin, $conversion)" \
+    {abs($peak - 1.9) < 1e-9 && abs($margin - 10.25e-9) < 0.01e-9 && $conversion == 1}
+write_search $path [list $slow] {1.5} 0.4e-3
+lassign [codes::search $path] peak when margin
+check "an excursion of 0.4 mV is within half an LSB ($margin)" {abs($margin - 30.25e-9) < 0.01e-9}
+write_search $path [list $slow] {1.5} 0.6e-3
+lassign [codes::search $path] peak when margin
+check "an excursion of 0.6 mV is not ($margin)" {abs($margin - 10.25e-9) < 0.01e-9}
+write_search $path [list [lreplace $fast 9 9 30e-9]] {1.5}
+lassign [codes::search $path] peak when margin conversion bit
+check "bit 0 settling 30 ns after its rising edge has 0.25 ns ($margin, $bit)" {abs($margin - 0.25e-9) < 0.01e-9 && $bit == 0}
+
+puts "codes: search, bad input"
+set channel [open $path w]
+puts $channel "time toprst calibrating x"
+puts $channel "0 1.8 1.8 1.2"
+puts $channel "1e-6 0 1.8 1.2"
+close $channel
+check_fails "no Y column" {codes::search $path}
+write_search $path {} {}
+check_fails "no search" {codes::search $path}
 
 puts "codes: calibration, bad input"
 write_run $path $levels [concat $calibration {976 26 739 263 501}] {977 27 740 264 502}

@@ -30,6 +30,8 @@ expect "-41 C refused" 1 {sim::check tt 1.8 -41}
 expect "106 C refused" 1 {sim::check tt 1.8 106}
 expect "clock from release accepted" 0 {sim::check tt 1.8 27 release}
 expect "unknown clock start refused" 1 {sim::check tt 1.8 27 late}
+expect "release 0.1 ns before an edge accepted" 0 {sim::check tt 1.8 27 power edge}
+expect "unknown reset release refused" 1 {sim::check tt 1.8 27 power late}
 
 puts "sim: drawn cells"
 set config [file join $root build tests sim]
@@ -44,10 +46,43 @@ expect "cells with a layout are b and c ([sim::drawn $config])" 0 {
 }
 expect "a drawn cell the bench lacks is refused" 1 {sim::deck $root $config tt 1.8 27 power {absent}}
 
+puts "sim: reset release in the deck"
+set folder [file join $root build tests sim deck]
+file mkdir $folder
+expect "RELEASE=edge puts the release 0.1 ns before the edge at 635 ns" 0 {
+    sim::deck $root $folder tt 1.8 27 power {} edge
+    set channel [open [file join $folder run.sp] r]
+    set deck [read $channel]
+    close $channel
+    if {![regexp -line {^\.param release=634\.9n$} $deck] || ![regexp -line {^VRST .*\{release-0\.5n\}} $deck]} {
+        error "the deck does not release at 634.9 ns"
+    }
+}
+expect "the default release stays on the falling edge at 603.75 ns" 0 {
+    sim::deck $root $folder tt 1.8 27 power {} fall
+    set channel [open [file join $folder run.sp] r]
+    set deck [read $channel]
+    close $channel
+    if {![regexp -line {^\.param release=603\.75n$} $deck]} {
+        error "the deck does not release at 603.75 ns"
+    }
+}
+
+puts "sim: the controller builds with TEMP set, as make sim's options set it"
+set empty [file join $root build tests sim rtl_temp]
+file delete -force $empty
+expect "make rtl TEMP=-40 from an empty build folder" 0 {
+    exec make -s -C $root rtl RTL_BUILD=$empty TEMP=-40 2>@1
+    if {![file exists [file join $empty carvolt_ctrl_cosim.vvp]]} {
+        error "no controller in $empty"
+    }
+}
+
 puts "sim: make refuses before simulating"
 expect "make sim CORNER=nokit fails" 1 {exec make -s -C $root sim CORNER=nokit}
 expect "make sim VDD=2.5 fails" 1 {exec make -s -C $root sim VDD=2.5}
 expect "make sim CLOCK=late fails" 1 {exec make -s -C $root sim CLOCK=late}
+expect "make sim RELEASE=late fails" 1 {exec make -s -C $root sim RELEASE=late}
 
 puts "sim: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -26,8 +26,8 @@ lassign [stimulus::events {{calibration 0} {normal 7.8}}] initial changes
 set r0 [stimulus::edge 2 0]
 set period $stimulus::period
 set end [expr {$r0 + 16 * $period}]
-check "reset holds TOPRST, HOLD and the pedestal" \
-    {[dict get $initial toprst] == 1 && [dict get $initial hold] == 1 && [dict get $initial d6] == 1 && [dict get $initial d9] == 0}
+check "reset holds TOPRST and the pedestal, with HOLD low" \
+    {[dict get $initial toprst] == 1 && [dict get $initial hold] == 0 && [dict get $initial d6] == 1 && [dict get $initial d9] == 0}
 check "code 975 for 7.8 V" {[stimulus::code normal 7.8] == 975}
 check "full scale is code 1023" {[stimulus::code normal 8.19] == 1023}
 check "HOLD falls at R0 and rises at R5" {[changes_of $changes hold $r0 $end] eq {{0 0} {10 1}}}
@@ -68,6 +68,8 @@ if {[catch {
 
 # Key each change as conversion, half period after its R0, line and value
 # The controller calibrates four times and the bench once, so the last calibrations are compared.
+# The bench's calibration follows reset, where HOLD is low already, so the fall of HOLD at R0 of
+# the controller's fourth calibration has no twin in the bench.
 set controller {}
 set start ""
 foreach line [split $printed "\n"] {
@@ -81,7 +83,9 @@ foreach line [split $printed "\n"] {
     set n [expr {$offset / 1000000 - 2}]
     if {$n >= 1 && $n <= [llength $stimulus::conversions]} {
         set half [expr {round(($offset - ($n + 2) * 1000000) / 31250.0)}]
-        lappend controller "$n $half $name $value"
+        if {"$n $half $name $value" ne "1 0 hold 0"} {
+            lappend controller "$n $half $name $value"
+        }
     }
 }
 lassign [stimulus::events $stimulus::conversions] initial changes

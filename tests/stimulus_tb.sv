@@ -59,7 +59,7 @@ module stimulus_tb;
     last = lines;
   end
 
-  // Release reset between edges, so the next rising edge is R0 of the first conversion
+  // Release reset between edges, so that the third rising edge after it is R0 of the first conversion
   initial begin
     string name;
     int code;
@@ -74,8 +74,9 @@ module stimulus_tb;
       $display("stimulus_tb: no codes given");
       $finish;
     end
-    #740;
+    #615;
     last = lines;
+    edges = -3;
     rst_n = 1'b1;
     $display("start %0d", 760000);
     #(count * 1000 + 100);
