@@ -8,7 +8,7 @@ XMCLKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 
 * StrongARM tail and input pair
 XMTAIL TAIL CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ wide enough that the pair, not the tail, sets the integration current
-XMINP INTP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ L=0.3 for matching, the preamp gain divides what is left
+XMINP INTP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 0.3 um channel for matching, the preamp gain divides what is left
 XMINN INTN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to XMINP
 
 * Cross-coupled pairs

@@ -1,0 +1,71 @@
+Latch decision time on a small input
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/circuits/latch.sp
+
+* Supply
+VDD vdd 0 {vdd}
+
+* System clock at 16 MHz, falling edges at 41.25 ns + k * 62.5 ns, gated by the kit NAND as in the core
+VCLK clk_src 0 pulse({vdd} 0 40.75n 1n 1n 30.25n 62.5n)
+RCLK clk_src clk 50
+XLCLK clk vdd 0 0 vdd vdd lclk sky130_fd_sc_hd__nand2b_1
+
+* Preamp outputs at their common mode, -2 mV, then +2 mV, then -2 mV, each step in a reset phase
+* The 29 kOhm loads and the 20 fF across the outputs are the preamp's own.
+.param common={vdd - 0.58}
+VINP inp_src 0 pwl(0 {common - 1m} 72n {common - 1m} 73n {common + 1m} 134.5n {common + 1m} 135.5n {common - 1m})
+VINN inn_src 0 pwl(0 {common + 1m} 72n {common + 1m} 73n {common - 1m} 134.5n {common - 1m} 135.5n {common + 1m})
+RINP inp_src inp 29k
+RINN inn_src inn 29k
+CIN inp inn 20f
+
+* Latch, its decision taken by the comparator's output buffer
+XLAT inp inn lclk q qb vdd 0 latch
+XBCOMP q 0 0 vdd vdd comp sky130_fd_sc_hd__buf_1
+
+.control
+save clk lclk inp inn q qb vdd xlat.intp xlat.intn xlat.regp xlat.regn
+tran 10p 197n
+
+* Measure each decision from the clock's falling edge, sentinels first
+* A measure that fails keeps its old value, so each starts from a time that fails the checks.
+let half_v = v(vdd)[0] / 2
+set half = $&half_v
+let fall_2 = 1
+let fall_3 = 1
+let rise_q = 1
+let rise_qb = 1
+meas tran fall_2 when v(clk)=$half fall=2
+meas tran fall_3 when v(clk)=$half fall=3
+meas tran rise_q when v(q)=$half rise=1 td=100n
+meas tran rise_qb when v(qb)=$half rise=1 td=160n
+
+* Read the stored states just before each reset
+let q_2 = 0
+let qb_2 = 0
+let q_3 = 0
+let qb_3 = 0
+meas tran q_2 find v(q) at=134n
+meas tran qb_2 find v(qb) at=134n
+meas tran q_3 find v(q) at=196n
+meas tran qb_3 find v(qb) at=196n
+
+* Check both decisions, each inside its own evaluation phase and stored with the right sign
+let decision_2 = (rise_q - fall_2) * 1e9
+let decision_3 = (rise_qb - fall_3) * 1e9
+let right_2 = (fall_2 gt 100n) and (fall_2 lt 110n) and (rise_q gt fall_2) and (rise_q lt 134n) and (q_2 gt half_v) and (qb_2 lt half_v)
+let right_3 = (fall_3 gt 160n) and (fall_3 lt 170n) and (rise_qb gt fall_3) and (rise_qb lt 196n) and (qb_3 gt half_v) and (q_3 lt half_v)
+echo "decision of +2 mV $&decision_2 ns, right $&right_2"
+echo "decision of -2 mV $&decision_3 ns, right $&right_3"
+if right_2 and right_3
+  let slower = decision_2
+  if decision_3 gt decision_2
+    let slower = decision_3
+  end
+  echo "decision_ns = $&slower"
+else
+  echo "error: a decision is wrong or missing"
+  echo "decision_ns = 1000"
+end
+.endc
+.end
