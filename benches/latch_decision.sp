@@ -64,7 +64,7 @@ if right_2 and right_3
   end
   echo "decision_ns = $&slower"
 else
-  echo "error: a decision is wrong or missing"
+  echo "decision wrong or missing, printed as 1000 ns"
   echo "decision_ns = 1000"
 end
 .endc
