@@ -24,7 +24,7 @@ XLAT inp inn lclk q qb vdd 0 latch
 XBCOMP q 0 0 vdd vdd comp sky130_fd_sc_hd__buf_1
 
 .control
-save clk lclk inp inn q qb vdd xlat.intp xlat.intn xlat.regp xlat.regn
+save clk q qb vdd
 tran 10p 197n
 
 * Measure each decision from the clock's falling edge, sentinels first
@@ -50,14 +50,17 @@ meas tran qb_2 find v(qb) at=134n
 meas tran q_3 find v(q) at=196n
 meas tran qb_3 find v(qb) at=196n
 
-* Check both decisions, each inside its own evaluation phase and stored with the right sign
+* Check both decisions, each stored with the right sign and its output edge inside its own evaluation phase
+* A decision that repeats the stored state gives no edge, so a wrong prime or a wrong decision both fail.
 let decision_2 = (rise_q - fall_2) * 1e9
 let decision_3 = (rise_qb - fall_3) * 1e9
-let right_2 = (fall_2 gt 100n) and (fall_2 lt 110n) and (rise_q gt fall_2) and (rise_q lt 134n) and (q_2 gt half_v) and (qb_2 lt half_v)
-let right_3 = (fall_3 gt 160n) and (fall_3 lt 170n) and (rise_qb gt fall_3) and (rise_qb lt 196n) and (qb_3 gt half_v) and (q_3 lt half_v)
-echo "decision of +2 mV $&decision_2 ns, right $&right_2"
-echo "decision of -2 mV $&decision_3 ns, right $&right_3"
-if right_2 and right_3
+let stored_2 = (q_2 gt half_v) and (qb_2 lt half_v)
+let stored_3 = (qb_3 gt half_v) and (q_3 lt half_v)
+let edge_2 = (fall_2 gt 100n) and (fall_2 lt 110n) and (rise_q gt fall_2) and (rise_q lt 134n)
+let edge_3 = (fall_3 gt 160n) and (fall_3 lt 170n) and (rise_qb gt fall_3) and (rise_qb lt 196n)
+echo "decision of +2 mV stored right $&stored_2, edge found $&edge_2, $&decision_2 ns"
+echo "decision of -2 mV stored right $&stored_3, edge found $&edge_3, $&decision_3 ns"
+if stored_2 and stored_3 and edge_2 and edge_3
   let slower = decision_2
   if decision_3 gt decision_2
     let slower = decision_3

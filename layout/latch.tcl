@@ -39,7 +39,8 @@ namespace eval latch {
 
     # Supply verticals and the tap ring
     variable supply_x 12.9
-    variable ring {-13.9 -15.2 13.9 27.7}
+    variable tap_x 13.9
+    variable ring [list -$tap_x -15.2 $tap_x 27.7]
 }
 
 # Return the bounding box in um of one layer of a device cell
@@ -149,6 +150,7 @@ proc latch::core_half {side} {
     variable cap_x
     variable link_y
     variable tail_bus_y
+    variable tap_x
     variable core
     set s $side
     set tag [expr {$s < 0 ? "P" : "N"}]
@@ -226,7 +228,7 @@ proc latch::core_half {side} {
     # Tie the cross-coupled NMOS ring out to the tap ring
     set ring [dict get $regn ring]
     set edge [expr {$s < 0 ? [lindex $ring 0] : [lindex $ring 2]}]
-    hwire metal1 $edge [expr {$s * 13.9}] [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}] 0.23
+    hwire metal1 $edge [expr {$s * $tap_x}] [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}] 0.23
 
     # Take the PMOS source up to the supply rail
     rect metal1 [expr {$inner_x - 0.115}] [dict get $regp top] [expr {$inner_x + 0.115}] $rail_y
@@ -245,7 +247,7 @@ proc latch::core_half {side} {
 
     # Tie the input ring and both capacitors' bottom plates to the tap ring
     set ring [dict get $input ring]
-    hwire metal1 [lindex $ring [expr {$s < 0 ? 2 : 0}]] [expr {$s * 13.9}] [lindex $ring 1] 0.23
+    hwire metal1 [lindex $ring [expr {$s < 0 ? 2 : 0}]] [expr {$s * $tap_x}] [lindex $ring 1] 0.23
     set plate [expr {$s * ($cap_x + 1.67)}]
     foreach y [list $link_y $cap_y] {
         via1 $plate $y
@@ -267,12 +269,15 @@ proc latch::core_half {side} {
 # Draw the tail and the clock inverter on the axis, below the input pair
 # The inverted clock climbs the axis on m3 to the reset gates, so that it couples alike to both halves.
 proc latch::axis {} {
+    variable column
     variable tail_bus_y
+    variable tap_x
+    variable ring
     variable core
 
     set tail [mos XMTAIL nfet 4 0.15 1 0.0 [expr {$tail_bus_y - 0.6}] top bottom t]
-    set ring [dict get $tail ring]
-    set low [expr {[lindex $ring 1] - 0.8}]
+    set tail_ring [dict get $tail ring]
+    set low [expr {[lindex $tail_ring 1] - 0.8}]
     set clock_n [mos XMCLKN nfet 0.42 0.15 1 0.0 $low top bottom t]
     set low [expr {[lindex [dict get $clock_n ring] 1] - 1.2}]
     set clock_p [mos XMCLKP pfet 0.84 0.15 1 0.0 $low top top b]
@@ -280,16 +285,16 @@ proc latch::axis {} {
 
     # Tail: source up into its ring, drain up to the bus
     lassign [dict get $tail strips] source drain
-    rect metal1 [expr {$source - 0.115}] [dict get $tail top] [expr {$source + 0.115}] [lindex $ring 3]
+    rect metal1 [expr {$source - 0.115}] [dict get $tail top] [expr {$source + 0.115}] [lindex $tail_ring 3]
     strip_via $drain [dict get $tail bottom] [dict get $tail top] [expr {[dict get $tail top] - 0.3}]
     vwire metal2 $drain [expr {[dict get $tail top] - 0.3}] $tail_bus_y 0.28
-    hwire metal2 -4.09 4.09 $tail_bus_y 0.28
-    hwire metal1 -13.9 13.9 [lindex $ring 3] 0.23
+    hwire metal2 [expr {-$column - 0.59}] [expr {$column + 0.59}] $tail_bus_y 0.28
+    hwire metal1 -$tap_x $tap_x [lindex $tail_ring 3] 0.23
 
     # Clock inverter: sources into their rings, drains on one m2 line up to the tail gate
     lassign [dict get $clock_n strips] source drain
     rect metal1 [expr {$source - 0.115}] [dict get $clock_n top] [expr {$source + 0.115}] [lindex [dict get $clock_n ring] 3]
-    hwire metal1 -13.9 13.9 [lindex [dict get $clock_n ring] 3] 0.23
+    hwire metal1 -$tap_x $tap_x [lindex [dict get $clock_n ring] 3] 0.23
     set drain_n [expr {([dict get $clock_n bottom] + [dict get $clock_n top]) / 2.0}]
     strip_via $drain [dict get $clock_n bottom] [dict get $clock_n top] $drain_n
     lassign [dict get $clock_p strips] source drain
@@ -299,7 +304,7 @@ proc latch::axis {} {
     set tail_pad [dict get $tail pad]
     rect metal2 [expr {$drain - 0.14}] [expr {$drain_p - 0.13}] [expr {$drain + 0.14}] [expr {$tail_pad + 0.13}]
     pad_via 0.0 $tail_pad
-    set clock_bottom [expr {[lindex $ring 1] - 0.25}]
+    set clock_bottom [expr {[lindex $tail_ring 1] - 0.25}]
     rect metal2 -0.16 [expr {$clock_bottom - 0.14}] [expr {$drain + 0.14}] [expr {$tail_pad + 0.13}]
     via2 0.0 $clock_bottom
     set clock_y [dict get $core clock_y]
@@ -315,7 +320,7 @@ proc latch::axis {} {
     set jog [expr {([lindex [dict get $clock_n ring] 1] + [lindex [dict get $clock_p ring] 3]) / 2.0}]
     hwire metal1 0.0 -1.0 $jog 0.23
     via1 -1.0 $jog
-    vwire metal2 -1.0 $jog [expr {[lindex $::latch::ring 1] - 0.6}] 0.28
+    vwire metal2 -1.0 $jog [expr {[lindex $ring 1] - 0.6}] 0.28
     dict set core clock_port $jog
 }
 
@@ -396,6 +401,7 @@ proc latch::draw {} {
     variable ring
     variable logic_n_y
     variable logic_p_y
+    variable tap_x
     array unset span
     set core [dict create channel [dict get $tracks REGP]]
     load latch -silent
@@ -413,7 +419,7 @@ proc latch::draw {} {
     # Draw the logic rows and their channel
     logic_half -1
     logic_half 1
-    hwire metal1 -13.9 13.9 $logic_n_y 0.23
+    hwire metal1 -$tap_x $tap_x $logic_n_y 0.23
     hwire metal1 [expr {-$supply_x}] $supply_x $logic_p_y 0.23
     rect nwell -11.745 [expr {$logic_p_y - 3.575}] 11.745 [expr {$logic_p_y + 0.265}]
     foreach net [array names span] {
