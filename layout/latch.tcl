@@ -275,6 +275,8 @@ proc latch::axis {} {
     variable ring
     variable core
 
+    # Draw the tail as one 4 um finger, to the schematic's total width
+    # With two 0.15 um fingers the generator puts one gate contact at each end, and no strip could leave the device.
     set tail [mos XMTAIL nfet 4 0.15 1 0.0 [expr {$tail_bus_y - 0.6}] top bottom t]
     set tail_ring [dict get $tail ring]
     set low [expr {[lindex $tail_ring 1] - 0.8}]
