@@ -60,4 +60,42 @@ XPRE X Y OUTP OUTN VDD VSS preamp
 XLAT OUTP OUTN LCLK Q QB VDD VSS latch
 XBCOMP Q VSS VSS VDD VDD COMPI sky130_fd_sc_hd__buf_1
 
+* Wires between the blocks
+* Every block is drawn and extracted, but the top level is not, so each wire that joins two blocks
+* carries an estimate of its capacitance to ground, from its length in the plan's floor plan on the
+* metal named. The coupling of X to the bottom-plate lines, which moves the DAC weights, is not estimated.
+CWX X VSS 20f $ top plate from the array's X bus to the preamp and the reset switch, about 100 um of m4
+CWY Y VSS 20f $ dummy node from dacdrv to the preamp, matched to X
+CWBP BP VSS 5f $ switch to the array's BP bus and the hold pair, abutted, about 20 um of m3
+CWB9 B9 VSS 5f $ bottom-plate line from dacdrv to the array, about 40 um of m3 at the buses' pitch
+CWB8 B8 VSS 5f $ as B9
+CWB7 B7 VSS 5f $ as B9
+CWB6 B6 VSS 5f $ as B9
+CWB5 B5 VSS 5f $ as B9
+CWB4 B4 VSS 5f $ as B9
+CWB3 B3 VSS 5f $ as B9
+CWB2 B2 VSS 5f $ as B9
+CWB1 B1 VSS 5f $ as B9
+CWB0 B0 VSS 5f $ as B9
+CWBT BT VSS 5f $ as B9
+CWOUTP OUTP VSS 3f $ preamp to latch, abutted, about 20 um of m2
+CWOUTN OUTN VSS 3f $ as OUTP
+CWTRACK TRACK VSS 20f $ control buffer to its block, about 100 um of m2
+CWHOLD HOLD VSS 20f $ as TRACK
+CWTOP TOPRST VSS 20f $ as TRACK
+CWCAL CAL VSS 20f $ as TRACK
+CWCLK CLKI VSS 20f $ clock buffer to the switch, dacdrv and the latch clock gate
+CWD9 D9 VSS 5f $ DAC line buffer to dacdrv, about 20 um of m2
+CWD8 D8 VSS 5f $ as D9
+CWD7 D7 VSS 5f $ as D9
+CWD6 D6 VSS 5f $ as D9
+CWD5 D5 VSS 5f $ as D9
+CWD4 D4 VSS 5f $ as D9
+CWD3 D3 VSS 5f $ as D9
+CWD2 D2 VSS 5f $ as D9
+CWD1 D1 VSS 5f $ as D9
+CWD0 D0 VSS 5f $ as D9
+CWLCLK LCLK VSS 5f $ latch clock gate to the latch
+CWCOMP Q VSS 5f $ latch output to its buffer
+
 .ends carvolt

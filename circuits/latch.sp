@@ -18,10 +18,10 @@ XMREGPP REGP REGN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 XMREGPN REGN REGP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMREGPP
 
 * Reset devices
-XMRSTP REGP CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width for little charge injection, still precharges in a few ns
-XMRSTN REGN CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRSTP
-XMRSTIP INTP CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the integration node so no decision carries over
-XMRSTIN INTN CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRSTIP
+XMRSTP REGP CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and 1 um long, so the reset edge takes about 1 ns and kicks the preamp outputs less past VDD
+XMRSTN REGN CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRSTP
+XMRSTIP INTP CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the integration node so no decision carries over, as slowly as XMRSTP
+XMRSTIN INTN CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRSTIP
 
 * Node capacitors
 * The clock edge that starts an evaluation lifted the bare nodes 0.2 V above VDD at ff, so each

@@ -5,9 +5,9 @@ source layout/common.tcl
 namespace eval latch {
     # Core columns, at x = -column on the INP side and +column on the INN side
     # Each input device's drain strip sits on the column, with the source strip of its cross-coupled NMOS above it.
-    variable column 3.5
+    variable column 3.9
     variable reset_x 1.54
-    variable cap_x 7.6
+    variable cap_x 8.0
 
     # Heights of the core rows and links, from the input pair's centre
     variable link_y 2.23
@@ -163,8 +163,8 @@ proc latch::core_half {side} {
     set gap_bottom [lindex [dict get $regn ring] 3]
     set regp [mos XMREGP$tag pfet 2 0.15 1 [expr {$s * ($column + 0.22)}] [expr {$gap_bottom + 2.2}] bottom bottom t]
     set well_bottom [lindex [dict get $regp ring] 1]
-    set reset_int [mos XMRSTI$tag pfet 0.42 0.15 1 [expr {$s * $reset_x}] $well_bottom bottom top ""]
-    set reset_reg [mos XMRST$tag pfet 0.42 0.15 1 [expr {$s * $reset_x}] [expr {[lindex [dict get $reset_int ring] 3] + 0.6}] bottom bottom t]
+    set reset_int [mos XMRSTI$tag pfet 0.42 1 1 [expr {$s * $reset_x}] $well_bottom bottom top ""]
+    set reset_reg [mos XMRST$tag pfet 0.42 1 1 [expr {$s * $reset_x}] [expr {[lindex [dict get $reset_int ring] 3] + 0.6}] bottom bottom t]
     set rail_y [lindex [dict get $reset_reg ring] 3]
     dict set core rail_y $rail_y
     dict set core well [list $well_bottom $rail_y]
@@ -173,8 +173,8 @@ proc latch::core_half {side} {
     set inner_x [expr {$s * $column}]
     set drain_x [expr {$s * ($column + 0.44)}]
     set gate_x [expr {$s * ($column + 0.22)}]
-    set reset_inner [expr {$s * ($reset_x - 0.22)}]
-    set reset_outer [expr {$s * ($reset_x + 0.22)}]
+    set reset_inner [expr {$s * ($reset_x - 0.645)}]
+    set reset_outer [expr {$s * ($reset_x + 0.645)}]
 
     # Take the input device's sources down to the tail bus, its gates out to the port
     foreach x [list [expr {$s * ($column - 0.59)}] [expr {$s * ($column + 0.59)}]] {
