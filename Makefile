@@ -6,7 +6,7 @@ TEMP ?= 27
 CLOCK ?= power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := carray holdcal hvswitch
+LAYOUT_CELLS := carray holdcal hvswitch dacdrv
 
 .PHONY: all sim test layout wells pictures model records plots flow clean
 
@@ -50,6 +50,7 @@ pictures: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/carray.gds -rd png=doc/carray.png -rd width=900 -rd height=660
 	klayout -zz -r layout/picture.py -rd gds=build/layout/holdcal.gds -rd png=doc/holdcal.png -rd width=500 -rd height=400
 	klayout -zz -r layout/picture.py -rd gds=build/layout/hvswitch.gds -rd png=doc/hvswitch.png -rd width=1000 -rd height=440
+	klayout -zz -r layout/picture.py -rd gds=build/layout/dacdrv.gds -rd png=doc/dacdrv.png -rd width=1000 -rd height=500
 
 # Sign-off, pending list and the project's own tests
 test: rtl layout

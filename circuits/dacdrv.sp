@@ -13,41 +13,41 @@
 
 * Bit 9
 XPD9 SP9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, so its channel charge stays off DN9
-XRP9 SP9 DN9 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ about 130 kOhm into 60 fF, so B9 starts to fall about 5 ns after D9 at tt
+XRP9 SP9 DN9 VSS sky130_fd_pr__res_high_po_0p35 l=140 $ about 130 kOhm into 60 fF, so B9 starts to fall about 5 ns after D9 at tt
 XND9 DN9 D9 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls DN9 down at once, so a trial still rises fast
 XPF9 SF9 D9 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass of the resistor in the search
 XPG9 DN9 TOPRST SF9 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while TOPRST is high, so the DAC reset keeps the slow fall
-XPB9 B9 DN9 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 4.8 pF to VREF with tau near 3 ns at ss
+XPB9 B9 DN9 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ tau near 2 ns at ss with the array's plate parasitics
 XNB9 B9 DN9 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full VDD drive, tau under 1 ns
 
 * Bit 8
 XPD8 SP8 D8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 9
-XRP8 SP8 DN8 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ as bit 9, half the load, so B8 falls a little earlier
+XRP8 SP8 DN8 VSS sky130_fd_pr__res_high_po_0p35 l=140 $ as bit 9, half the load, so B8 falls a little earlier
 XND8 DN8 D8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPF8 SF8 D8 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 9
 XPG8 DN8 TOPRST SF8 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 9
-XPB8 B8 DN8 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ half of bit 9, same tau
+XPB8 B8 DN8 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ half of bit 9, same tau
 XNB8 B8 DN8 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of bit 9
 
 * Bit 7
 XPD7 SP7 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as bit 9
-XRP7 SP7 DN7 VSS sky130_fd_pr__res_high_po w=0.35 l=140 $ as bit 9, a quarter of the load, still after the switch conducts
+XRP7 SP7 DN7 VSS sky130_fd_pr__res_high_po_0p35 l=140 $ as bit 9, a quarter of the load, still after the switch conducts
 XND7 DN7 D7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPF7 SF7 D7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 9
 XPG7 DN7 TOPRST SF7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as bit 9
-XPB7 B7 DN7 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with the group
+XPB7 B7 DN7 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ scaled with the group
 XNB7 B7 DN7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the group
 
 * Bit 6
 XPD6 DN6 D6 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND6 DN6 D6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPB6 B6 DN6 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with the group
+XPB6 B6 DN6 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ scaled with the group
 XNB6 B6 DN6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the group
 
 * Bit 5
 XPD5 DN5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND5 DN5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPB5 B5 DN5 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the group
+XPB5 B5 DN5 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.363 as=0.363 pd=3.08 ps=3.08 $ scaled with the group
 XNB5 B5 DN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
 
 * Bits 4 to 0
@@ -101,7 +101,6 @@ XPLA SHIFTB SHIFT BOOST BOOST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5
 XPLB SHIFT SHIFTB BOOST BOOST sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ weak cross-coupled load
 XPGO RESETG SHIFTB BOOST BOOST sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ charges the gate line in about 1 ns
 XNGO RESETG SHIFTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ discharges the gate line in about 1 ns
-CWG RESETG 0 15f $ wire estimate, gate line to both switches
 
 * Reset switches
 * Boosted thick-oxide NMOS with its body on ground. Off, its gate and body sit below X however high X swings.
@@ -110,7 +109,6 @@ XMRY Y RESETG VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 nf=2 ad=1.6 as=1.6
 
 * Dummy capacitor
 XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=33 m=2 mult=2 $ 4.0 pF, sampled noise 32 uV at 27 C
-CWY Y 0 20f $ wire estimate, Y to the preamp
 
 * VREF decoupling
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=20 mult=20 $ 100 pF with the 10 Ohm source gives the 1 ns damped network

@@ -5,6 +5,7 @@ source [file join $root scripts codes.tcl]
 source [file join $root scripts sfdr.tcl]
 source [file join $root scripts ratio.tcl]
 source [file join $root scripts settling.tcl]
+source [file join $root scripts msb_settling.tcl]
 source [file join $root scripts frontend_codes.tcl]
 
 set work [file join $root build tests scripts]
@@ -185,6 +186,28 @@ proc write_settling {path tau {pulses {}} {falling 0} {start 8.19} {end 80e-9}} 
     close $channel
 }
 
+# Write an MSB trial waveform, D9 crossing half the supply at 10.5 ns and X rising from VREF with a time constant
+# Each pulse adds a 0.2 ns excursion to X, as time and level.
+proc write_msb {path tau {step 0.5} {pulses {}} {rising 1} {start 1.2} {end 80e-9}} {
+    set channel [open $path w]
+    puts $channel "time d9 x y vref vdd toprst b9 resetg"
+    for {set index 0} {$index * 10e-12 <= $end + 1e-15} {incr index} {
+        set time [expr {$index * 10e-12}]
+        set d9 [expr {$time < 10e-9 ? 0.0 : ($time > 11e-9 ? 1.8 : 1.8 * ($time - 10e-9) / 1e-9)}]
+        if {!$rising} {
+            set d9 0.0
+        }
+        set x [expr {$time < 10.5e-9 ? $start : $start + $step * (1.0 - exp(-($time - 10.5e-9) / $tau))}]
+        foreach {at level} $pulses {
+            if {abs($time - $at) < 0.1e-9} {
+                set x [expr {$x + $level}]
+            }
+        }
+        puts $channel "$time $d9 $x 1.2 1.2 1.8 0.0 0.0 0.0"
+    }
+    close $channel
+}
+
 puts "ratio: known answers"
 set unit 10e-15
 set path [file join $work ratio.txt]
@@ -256,6 +279,45 @@ puts $channel "1e-9 0 8.19 1.2"
 puts $channel "2e-9 1.8 0 1.2 1.8"
 close $channel
 check_fails "short line" {settling::measure [file join $work garbled.txt]}
+
+puts "msb_settling: known answers"
+set path [file join $work msb_settling.txt]
+write_msb $path 1e-9
+lassign [msb_settling::measure $path] time step problem
+check "1 ns time constant settles in ln(1000) ns ([format %.4f [expr {$time * 1e9}]])" {$problem eq "" && abs($time - 6.9078e-9) < 0.01e-9}
+check "X steps by 500 mV ([format %.2f [expr {$step * 1e3}]])" {abs($step - 0.5) < 1e-6}
+write_msb $path 2e-9
+lassign [msb_settling::measure $path] time step problem
+check "2 ns time constant settles in twice that ([format %.4f [expr {$time * 1e9}]])" {$problem eq "" && abs($time - 13.8155e-9) < 0.01e-9}
+
+puts "msb_settling: last excursion, both signs"
+write_msb $path 1e-9 0.5 {40e-9 1e-3}
+lassign [msb_settling::measure $path] time step problem
+check "positive excursion last ([format %.3f [expr {$time * 1e9}]] ns)" {$time > 29.4e-9 && $time < 29.7e-9}
+write_msb $path 1e-9 0.5 {40e-9 -1e-3}
+lassign [msb_settling::measure $path] time step problem
+check "negative excursion last ([format %.3f [expr {$time * 1e9}]] ns)" {$time > 29.4e-9 && $time < 29.7e-9}
+
+puts "msb_settling: trials that give a failing figure"
+write_msb $path 1e-9 0.5 {} 0
+check "no D9 edge" {[lindex [msb_settling::measure $path] 2] ne ""}
+write_msb $path 1e-9 0.5 {} 1 1.0
+check "X off VREF before the edge" {[lindex [msb_settling::measure $path] 2] ne ""}
+write_msb $path 1e-9 0.1
+check "step far too small" {[lindex [msb_settling::measure $path] 2] ne ""}
+write_msb $path 30e-9
+check "X still moving at the end of the window" {[lindex [msb_settling::measure $path] 2] ne ""}
+
+puts "msb_settling: bad input"
+check_fails "missing file" {msb_settling::measure [file join $work absent.txt]}
+write_msb $path 1e-9 0.5 {} 1 1.2 50e-9
+check_fails "waveform shorter than the window" {msb_settling::measure $path}
+set channel [open [file join $work garbled.txt] w]
+puts $channel "time d9 x y vref vdd toprst b9 resetg"
+puts $channel "0 0 1.2 1.2 1.2 1.8 0 0 0"
+puts $channel "1e-9 0 1.2 1.2 1.2 1.8 0 0"
+close $channel
+check_fails "short line" {msb_settling::measure [file join $work garbled.txt]}
 
 puts "codes: known answers"
 set levels {7.8 0.2 5.9 2.1 4.0}
