@@ -10,7 +10,7 @@ unexport CORNER VDD TEMP CLOCK RELEASE
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := carray holdcal hvswitch preamp latch
+LAYOUT_CELLS := carray holdcal hvswitch dacdrv preamp latch
 
 .PHONY: all sim test layout wells pictures model records plots flow clean
 
@@ -56,6 +56,7 @@ pictures: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/hvswitch.gds -rd png=doc/hvswitch.png -rd width=1000 -rd height=440
 	klayout -zz -r layout/picture.py -rd gds=build/layout/preamp.gds -rd png=doc/preamp.png -rd width=600 -rd height=1000
 	klayout -zz -r layout/picture.py -rd gds=build/layout/latch.gds -rd png=doc/latch.png -rd width=640 -rd height=960
+	klayout -zz -r layout/picture.py -rd gds=build/layout/dacdrv.gds -rd png=doc/dacdrv.png -rd width=1000 -rd height=500
 
 # Sign-off, pending list and the project's own tests
 test: rtl layout
