@@ -23,7 +23,7 @@ proc model::setting {name} {
 # Run one deck with the corner's header and the simulated netlist
 # The deck's own title line is kept. Its .include lines for blocks that the netlist
 # carries, extracted where drawn, and for the kit's standard cells are dropped, and the
-# rest (the top level) stay.
+# rest (the top level and the switch's well junctions, written from its drawing) stay.
 proc model::simulate {name deck} {
     variable root
     global env
@@ -49,7 +49,7 @@ proc model::simulate {name deck} {
             if {[lsearch -exact $listed $cell] >= 0 || [string match *sky130_fd_sc_hd.spice $path]} {
                 continue
             }
-            if {[string match {$ROOT/circuits/*} $path] && $cell ne "carvolt"} {
+            if {[string match {$ROOT/circuits/*} $path] && $cell ni {carvolt hvswitch_wells}} {
                 error "$deck includes $cell, which the bench does not list among its cells"
             }
         }

@@ -77,7 +77,7 @@ proc wells::charges {output count} {
     set charges {}
     for {set k 1} {$k <= $count} {incr k} {
         set lines [regexp -all -inline -line "^charge $k = (\\S+)$" $output]
-        if {[llength $lines] != 2 || ![string is double -strict [lindex $lines 1]]} {
+        if {[llength $lines] != 2 || ![regexp {^-?[0-9.]+(?:[eE][-+]?[0-9]+)?$} [lindex $lines 1]]} {
             error "ngspice gave no charge for junction $k"
         }
         # The source delivers the charge, so its current is negative

@@ -1,8 +1,8 @@
-# Stress on 1.8 V devices, attempt 1: kit cells from their extracted layout
+# Stress on 1.8 V devices, attempt 1: latch clock gate as nand2b
 
-The kit's standard cells were simulated from their own extracted layout instead of their SPICE netlists, which carry no diffusion areas, so that the inner nodes of their stacks hold charge.
+The latch clock gate was built as a nand2b, whose stack is NMOS, in place of the or2b, whose inner PMOS node floated between two off devices on clock edges.
 
-- Before: 2.461 V at ff and -40 C, 2.355 V at 105 C, across the inner PMOS of the or2b cell that gates the latch clock.
-- After: 2.447 V at ff and -40 C, across the same device.
-- Run: `signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, drawn core extracted.
+- Before: 2.447 V at ff and -40 C, inner PMOS of the or2b.
+- After: 2.402 V at ff and -40 C, inner NMOS of the nand2b.
+- Run: `signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, carray and holdcal extracted, the other blocks schematics, kit cells from their extracted layout.
 - Kept: yes.

@@ -1,10 +1,10 @@
-# Pin current, attempt 3: well junctions at their drawn size
+# Pin current, attempt 3: narrower sampling device at the slow corner
 
-The well junctions in hvswitch_wells were sized from the drawn wells, less the capacitance that Magic already extracts for them.
+With the row run at tt, ss and ff, the slow corner draws most, because its capacitors are largest. The sampling device was drawn 28 um wide in four fingers instead of 40 um, which shrinks its BP diffusion and the deep n-well and p-well on VIN that it sits in (p-well from 94.7 to 74.6 um2), in a scratch copy of the switch's layout script and schematic with the well junctions written again from the drawing.
 
-- Capacitance: BP to VIN from 43 to 29.5 fF.
-- Pin current at 8.19 V: 13.68 uA at ff and -40 C, 13.79 uA at ff and 105 C, against 13 uA.
-- Run: `signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, drawn core extracted.
-- Kept: yes.
+- Pin current at 8.19 V, ss, 1.62 V and -40 C: from 18.25 uA to 18.12 uA against 13 uA.
+- On-resistance at 8.19 V, ss: from 139.7 Ohm to 182.8 Ohm (`signoff sim signoff/core.toml switch_on --corner ss`, extracted).
+- Run: `signoff sim signoff/carvolt.toml stress --corner ss --samples 0`, carray, holdcal, hvswitch, preamp and latch extracted, dacdrv a schematic.
+- Kept: no, because it saves 0.7 % of the pin current for 31 % more on-resistance.
 
-At ff the 150 sampling units and their landing coupling alone make 1.24 pF, which draws 10.2 uA at 8.19 V and 1 MS/s. The rest comes from BP wiring, the wells, the boost capacitor's bottom plate and the gate island, and the drawing cannot remove enough of it to reach 13 uA.
+At ss the 150 sampling units alone are about 1.8 pF, which draws 14.7 uA at 8.19 V and 1 MS/s. No drawing of BP, the wells or the switch can bring the pin current under 13 uA at the slow corner while the sampling capacitor sets the full scale, so the row is out of reach of this design.
