@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation, and again later from the plan and the specification alone. Each
 finding below gives its failing case, its severity, the fix or the reason for
 none, and the bench or test that covers it. Findings R1 to R9 come from the
-first review, S1 from the second and D1 to D10 from the review of the built
-converter.
+first review, S1 from the second, D1 to D10 from the review of the built
+converter and E1 to E9 from the review of the drawn core, the model and the
+flow.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +202,86 @@ converter.
        reads and warms up for one conversion. The convert bench steps at most
        10 ns too.
      - the CI time recorded in the README
+   * - E1
+     - Every register reset asynchronously, so a release of RST_N inside the
+       recovery window of a rising edge could leave the counter anywhere and
+       move the applied offset silently by up to 240 LSB.
+     - serious
+     - A two-stage reset synchroniser asserts reset at once and releases it
+       on the second rising edge after RST_N rises. The flow leaves RST_N
+       untimed up to it and times its output by recovery and removal checks.
+       A calibration result outside 64 +- 15 LSB is refused and converted
+       again, at most four times.
+     - logic bench, row ``logic_bench``, with releases at 27 phases of the
+       clock period and refused results; flow bench (recovery 29.84 ns and
+       removal 0.22 ns at the slow corner); ``make sim RELEASE=edge`` at tt,
+       1.0 LSB on the extracted cells, recorded in the design notes
+   * - E2
+     - LVS cannot see the net of a deep n-well or an isolated p-well, so the
+       turn-off device drawn in the sampling well, or a deep n-well on the
+       wrong net, passed DRC, LVS and every bench.
+     - serious
+     - The layout check reads the net of every deep n-well and p-well from
+       the drawing and compares it with the ``* well`` lines of the
+       schematic. ``scripts/wells.tcl`` writes ``hvswitch_wells`` from the
+       drawn wells, and ``make layout`` fails when the committed file
+       differs.
+     - ``make layout``, and the fault ``turnoff_in_sampling_well`` of
+       ``signoff/core.toml``
+   * - E3
+     - ``make sim CORNER=ss VDD=1.62 TEMP=-40`` stopped before the controller
+       was built, because make handed TEMP=-40 to iverilog as its temporary
+       folder.
+     - serious
+     - The Makefile keeps CORNER, VDD, TEMP, CLOCK and RELEASE out of the
+       tools' environment.
+     - ``tests/sim.test.tcl``, which builds the controller from an empty
+       folder with TEMP=-40 set, and the README's command on a fresh clone
+   * - E4
+     - A reset during tracking lowered TRACK and raised HOLD at the same
+       instant, while the switch takes 6 to 13 ns to turn off, so the hold
+       device shorted the pin (5.5 mA in the review's run at ff).
+     - serious
+     - HOLD stays low in reset and rises only at R5 of a conversion, and CAL
+       only at F0 of a calibration. TRACK still falls at once.
+     - reset bench, row ``reset_in_tracking_overlap`` at ff (0 ns, HOLD or
+       CAL first high 661 ns after the switch is off, pin current peak
+       1.57 mA), and the logic bench's count of HOLD or CAL high with TRACK
+   * - E5
+     - The poly pull-up of bits 9 to 7 slowed the fall of every rejected
+       trial, not only the DAC reset at R15, so X overshot to 1.89 V at ss
+       and 1.62 V.
+     - minor
+     - A second pull-up bypasses the resistor while TOPRST is low.
+     - convert bench, which prints X's peak (1.934 V to 1.764 V at ss and
+       -40 C) and the slowest trial's margin (4.7 ns to 6.8 ns), recorded in
+       the design notes, and the stress bench
+   * - E6
+     - The pin-current row ran only at ff, the corner of lowest capacitance,
+       and the 1.8 V record counted a change of simulation set-up as an
+       attempt and quoted another figure than the pending list.
+     - minor
+     - The pin-current row runs at tt, ss and ff, and its worst (ss) is in
+       the datasheet. The 1.8 V record has three design attempts, the last
+       on the preamp's input pair (latch reset devices lengthened, kept).
+     - stress bench, rows ``stress_pin_current`` and
+       ``stress_low_voltage``, both out of reach with three recorded attempts
+   * - E7
+     - The noise bench gated the latch clock with an or2, while the product
+       uses a nand2b.
+     - minor
+     - The noise bench drives the product's nand2b.
+     - noise bench, row ``comparator_noise``
+   * - E8
+     - The BP and bottom-plate rows ran only at ff.
+     - minor
+     - Both rows run at tt, ss and ff.
+     - stress bench, rows ``stress_bp_low`` and ``stress_bottom_plate_low``
+   * - E9
+     - The front end's SFDR was read under a numerical floor, 82.5 to
+       84.3 dB with device bypass.
+     - minor
+     - The floor was resolved once on the extracted front end at tighter
+       tolerance, and CI keeps its faster setting, which still meets the
+       row.
+     - recorded frontend runs in the design notes

@@ -1,5 +1,8 @@
 Carvolt model, capacitances on X and BP
 
+* The switch's well junctions, written from its drawing, sit beside the extracted switch
+.include $ROOT/circuits/hvswitch_wells.sp
+
 * Array ports held by 0 V sources, whose currents give each group's capacitance to X
 VBP bp 0 dc 4 ac 0
 VB9 b9 0 0

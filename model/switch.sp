@@ -1,5 +1,8 @@
 Carvolt model, switch on-resistance over the input range
 
+* The switch's well junctions, written from its drawing, sit beside the extracted switch
+.include $ROOT/circuits/hvswitch_wells.sp
+
 * Supplies from zero, VDD through the resistance of its grid
 VDD vdd_src 0 pwl(0 0 100n {vdd})
 RDD vdd_src vdd 1

@@ -116,7 +116,8 @@ proc sim::run {root corner supply temperature {clock power} {release fall}} {
     sim::extract $root $drawn
     sim::deck $root $folder $corner $supply $temperature $clock $drawn $release
 
-    puts "sim: convert bench at $corner, $supply V, $temperature C, clock from $clock, reset released at a $release, in $folder"
+    set released [dict get {fall "at a falling edge" edge "0.1 ns before a rising edge"} $release]
+    puts "sim: convert bench at $corner, $supply V, $temperature C, clock from $clock, reset released $released, in $folder"
     set start [clock seconds]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
     puts "sim: ngspice took [expr {[clock seconds] - $start}] s"

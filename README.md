@@ -77,7 +77,7 @@ The datasheet (`doc/datasheet.md`) gives the same figures with the model's recor
 | VIN | input | 0 to 8.19 V | the rail |
 | VREF | input | 1.2 V | its current is not counted as supply current |
 | CLK | input | 16 MHz | one conversion takes 16 cycles. It must run for at least 0.5 us before RST_N rises, because the reset switches' gate is charged by a doubler on CLK |
-| RST_N | input | VDD logic | must be low from power-up, release starts calibration |
+| RST_N | input | VDD logic | asynchronous to CLK. Low resets the controller at once. A synchroniser releases it on the second rising CLK edge after RST_N rises, and the next edge starts the first calibration. It must be low from power-up |
 | DOUT9..DOUT0 | output | VDD logic | corrected code, valid from R15 to the next R15 |
 | DONE | output | VDD logic | one cycle high when DOUT is new, not during calibration |
 | CALIBRATING | output | VDD logic | high during the four calibration conversions |
@@ -87,13 +87,13 @@ The datasheet (`doc/datasheet.md`) gives the same figures with the model's recor
 
 You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13 built with libvvp, Magic 8.3 and Netgen 1.5, Tcl 8.6 and GNU make. `make pictures` also needs KLayout.
 
-`make sim CORNER=ss VDD=1.62 TEMP=-40` builds the controller and the layout and runs the whole converter in ngspice at one corner (tt, ss, ff, sf or fs, 1.62 to 1.98 V, -40 to 105 C), with the drawn cells from `signoff extract` and the kit's standard cells from their SPICE netlists. It prints the calibration code shifts, the applied offset, the reset switches' gate at the first sampling instant, the five raw and corrected codes, their errors and the supply current. `CLOCK=release` starts the clock at reset release instead of at power-up. An unknown corner or clock start, or a supply outside the range, stops before the simulation.
+`make sim CORNER=ss VDD=1.62 TEMP=-40` builds the controller and the layout and runs the whole converter in ngspice at one corner (tt, ss, ff, sf or fs, 1.62 to 1.98 V, -40 to 105 C), with the six drawn cells from `signoff extract` and the kit's standard cells from their SPICE netlists. It prints the calibration code shifts, the applied offset, the reset switches' gate at the first sampling instant, the five raw and corrected codes, their errors, X's peak during the searches, the settling margin of the slowest trial and the supply current. `CLOCK=release` starts the clock at reset release instead of at power-up. `RELEASE=edge` releases RST_N 0.1 ns before a rising clock edge instead of at a falling edge. An unknown corner, clock start or release, or a supply outside the range, stops before the simulation.
 
-`signoff sim signoff/carvolt.toml logic` runs the controller's testbench (`tests/logic_tb.sv`) in Icarus, with the controller's RTL inside the real-number model on the plan's parameters and an ideal comparator. It runs twice, with the clock from power-up and from reset release, and prints `failures` and `unknown_outputs` (outputs found X or Z 5 ns after any clock edge once reset is asserted). The bench plants comparator offsets through the model's own parameter and covers calibration with code shifts of +3 and -3 LSB, the rounding of the offset, saturation at 0 and 1023, every edge of the timing table, DONE, CALIBRATING, the sampling window and resets in the middle of a conversion. `make test-ctrl` still runs the older testbench of the controller alone. The planted fault `tests/faults/offset_sign.patch` adds the offset instead of subtracting it, and the logic row must catch it.
+`signoff sim signoff/carvolt.toml logic` runs the controller's testbench (`tests/logic_tb.sv`) in Icarus, with the controller's RTL inside the real-number model on the plan's parameters and an ideal comparator. It runs twice, with the clock from power-up and from reset release, and prints `failures` and `unknown_outputs` (outputs found X or Z 5 ns after any clock edge once reset is asserted). The bench plants comparator offsets through the model's own parameter and covers calibration with code shifts of +3 and -3 LSB, the rounding of the offset, refused calibration results, saturation at 0 and 1023, every edge of the timing table, DONE, CALIBRATING, the sampling window, resets in the middle of a conversion, and reset releases at 27 phases of the clock period, the edge itself included. It counts every instant at which HOLD or CAL is high while TRACK is, reset included. `make test-ctrl` still runs the older testbench of the controller alone. The planted fault `tests/faults/offset_sign.patch` adds the offset instead of subtracting it, and the logic row must catch it.
 
 `make test` runs `signoff run` on every configuration in `signoff/`, prints the open items of `signoff/pending`, runs the project's own tests and ends with a line `N passed, N failed`. CI runs it through `.ci/run`.
 
-`make layout` draws the capacitor array, the hold switches and the high-voltage switch in Magic from the kit's device generators (`layout/core.tcl`), writes `build/layout/carray.gds`, `build/layout/holdcal.gds` and `build/layout/hvswitch.gds`, and prints each cell's DRC error count, netgen LVS result and extraction time. It fails on any DRC error or LVS mismatch, and `make test` runs it first. The switch's well junctions are not drawn devices, so they stay in `circuits/hvswitch_wells.sp`, which is instanced beside the switch. `make pictures` redraws `doc/carray.png`, `doc/holdcal.png` and `doc/hvswitch.png` from the layout.
+`make layout` draws the six analog cells in Magic from the kit's device generators, one script a cell (`layout/carray.tcl`, `holdcal.tcl`, `hvswitch.tcl`, `dacdrv.tcl`, `preamp.tcl` and `latch.tcl`, with their shared primitives in `layout/common.tcl`). It writes `build/layout/CELL.gds` and prints each cell's DRC error count, netgen LVS result, well faults and extraction time. The well check reads the net of every deep n-well and isolated p-well from the drawing and compares it with the `* well` lines of the cell's schematic. The switch's well junctions are not drawn devices, so `scripts/wells.tcl` writes them from the drawn wells into `circuits/hvswitch_wells.sp`, which is instanced beside the switch. `make layout` fails on any DRC error, LVS mismatch or well fault, and when the drawn wells would write another `circuits/hvswitch_wells.sp`. `make wells` writes that file again. `make test` runs `make layout` first. `make pictures` redraws the cells' pictures in `doc/` from the layout.
 
 `make flow` takes the controller through the stock OpenROAD flow (ORFS, platform sky130hd, configuration and constraints in `flow/`) in `build/flow`, then times the routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time and with a 5 % derate. It prints the routing DRC, antenna and unrouted-net count as `violations`, the worst setup and hold slack at each corner, and the controller's supply current at 16 MHz from the typical power report. It needs `$FLOW_HOME` and takes about 6 minutes of one core. The flow's own `make lvs` is not used.
 

@@ -28,7 +28,7 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 power-manage
 | VIN | analog input | 0 to 8.19 V | the rail to convert |
 | VREF | analog input | 1.2 V | reference, see the integration notes |
 | CLK | input | 16 MHz | conversion clock, one conversion every 16 cycles |
-| RST_N | input | VDD logic | low from power-up, its rising edge starts the calibration |
+| RST_N | input | VDD logic | asynchronous to CLK, low from power-up, resets at once, released on the second rising CLK edge after it rises |
 | DOUT9..DOUT0 | output | VDD logic | corrected code, valid from R15 to the next R15 |
 | DONE | output | VDD logic | high for one cycle from R15 when DOUT is new |
 | CALIBRATING | output | VDD logic | high during the four calibration conversions |
@@ -51,13 +51,15 @@ DAC          reset     9 8 7 6 5 4 3 2 1 0 rs
 
 HOLD grounds the sampling capacitor's bottom plate from R5 to the next R0 and never overlaps TRACK. The DAC is reset at R15 while HOLD still holds the bottom plate. Bits 9 to 7 fall 4 to 9 ns after R15, once the top-plate reset switch conducts, so the bottom plates stay above -0.3 V.
 
-At power-up, RST_N must stay low until the supplies and VREF are up and CLK has run for at least 0.5 us. The first rising edge after RST_N rises is R0 of the first of four calibration conversions, during which CALIBRATING is high, the switch stays off and DONE stays low. The first DONE follows 5 us after the release.
+At power-up, RST_N must stay low until the supplies and VREF are up and CLK has run for at least 0.5 us. RST_N is asynchronous to CLK. A low level resets the controller at once: TRACK and CAL fall, HOLD is low, TOPRST holds the top plates and the DAC takes its calibration pedestal. A synchroniser of two flip-flops releases the reset on the second rising edge after RST_N rises, and the third rising edge is R0 of the first of four calibration conversions, during which CALIBRATING is high, the switch stays off and DONE stays low. A release within a few tenths of a nanosecond of a rising edge may be taken one edge later, which moves every later conversion by one cycle and changes nothing else. A calibration result more than 15 LSB from the pedestal is refused and that conversion is made again, at most four times, so CALIBRATING may stay high for up to eight conversions. The first DONE follows about 5.1 us after the release.
+
+A reset may be asserted at any time. Because HOLD stays low in reset, the hold device never conducts while the sampling switch is still turning off, and BP is grounded again by CAL at F0 of the first calibration.
 
 ```
 VDD, VREF  __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 CLK        ___||||||||||||||||||||||||||||||||||||||||||
 RST_N      ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-                  >= 0.5 us |<- 4 calibrations, 4 us ->|
+                  >= 0.5 us |2 edges|<- 4 calibrations ->|
 CALIBRATING ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____
 DONE       ______________________________________________|‾|___
 ```
@@ -175,4 +177,4 @@ Clock. The X and Y reset switches are boosted by a doubler that CLK drives, so C
 
 Pin current. Each sample charges the 150-unit sampling capacitor and the switch's side of BP from zero to VIN, so the pin draws a current in proportion to VIN and the sample rate. At 8.19 V and 1 MS/s it draws 13.79 uA at ff and 105 C (stress bench, extracted core), more than the 13 uA that the project aims at. Its source must settle the sample within the 219 ns tracking window. The figures were taken with 50 Ohm at the pin.
 
-Reset. RST_N acts at once on every register of the controller. A reset asserted while TRACK is high lowers TRACK and raises HOLD at the same instant, so while the switch turns off the hold device can briefly load the pin. This case has not been simulated on transistors. Assert RST_N while the converter is idle, or allow for a short load on the rail.
+Reset. RST_N acts at once and is released through the controller's synchroniser, so it needs no timing against CLK. A reset asserted in the middle of tracking with 8.19 V on the pin turns the switch off 2.0 ns after TRACK falls, while HOLD and CAL stay low until the next calibration, and the pin current peaks at 1.57 mA between the reset and the next calibration (reset bench at ff, 1.98 V and 105 C, drawn core extracted).

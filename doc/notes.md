@@ -303,15 +303,18 @@ The convert bench's transient was limited to a 1 ns step, the print step. With a
 
 ## Overshoot on 1.8 V devices, three attempts
 
-The project holds every pair of terminals of every 1.8 V device to 1.98 V, the highest supply. With the pairs taken from the expanded netlist and the D3 fix in place, the stress bench read 2.461 V at ff and -40 C and 2.355 V at 105 C, across the inner PMOS of the kit's or2b cell that gates the latch clock (`signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, drawn core extracted). Some forty more devices lie between 2.15 and 2.36 V: the comparator's SR latch, the preamp outputs, the kit buffers and the inverters that drive the pump plates and the DAC groups. Each is a CMOS output that a fast input edge pushes past its rail through the gate-to-drain capacitance before the output turns, or the inner node of a stack that floats between two off devices. At 1.98 V any such overshoot exceeds the row, so the row is out of reach of a CMOS design at the highest supply. Three attempts were recorded, each in the same stress bench at ff.
+The project holds every pair of terminals of every 1.8 V device to 1.98 V, the highest supply. With the pairs taken from the expanded netlist and the D3 fix in place, the stress bench read 2.461 V at ff and -40 C and 2.355 V at 105 C, across the inner PMOS of the kit's or2b cell that gates the latch clock (`signoff sim signoff/carvolt.toml stress --corner ff --samples 0`, drawn core extracted). Some forty more devices lie between 2.15 and 2.36 V: the comparator's SR latch, the preamp outputs, the kit buffers and the inverters that drive the pump plates and the DAC groups. Each is a CMOS output that a fast input edge pushes past its rail through the gate-to-drain capacitance before the output turns, or the inner node of a stack that floats between two off devices. At 1.98 V any such overshoot exceeds the row, so the row is out of reach of a CMOS design at the highest supply.
 
-| Attempt | Worst pair at ff, -40 C | Kept |
-|---|---|---|
-| Kit standard cells from their own extracted layout, so the inner nodes of their stacks carry diffusion | 2.447 V, or2b inner PMOS | yes, their SPICE netlists carry no diffusion areas |
-| Latch clock gate built as nand2b (an NMOS stack) in place of or2b | 2.402 V, nand2b inner NMOS | yes |
-| Comparator SR latch with its pulsed inputs on the devices next to the outputs | 2.402 V, the latch's own pair from 2.36 V to 2.21 V | yes |
+The kit's standard cells were first moved from their SPICE netlists to their own extracted layout, which gives the inner nodes of their stacks their diffusion (2.461 V to 2.447 V). That changed the simulation, not the design, so it does not count as an attempt. Three design attempts were recorded at the worst device of their time, each in the same stress bench at ff (`doc/attempts/stress_low_voltage_*.md`).
 
-The row stays open with its best figure, 2.40 V, and carries these attempts as out of reach. The convert bench still reads all five levels within 0.5 LSB at tt after the last two changes (`signoff sim signoff/carvolt.toml convert --corner tt --samples 0`).
+| Attempt | Worst pair before | After | Kept |
+|---|---|---|---|
+| Latch clock gate built as nand2b (an NMOS stack) in place of or2b | 2.447 V, or2b inner PMOS, ff and -40 C | 2.402 V, nand2b inner NMOS | yes |
+| Comparator SR latch with its pulsed inputs on the devices next to the outputs | its own pair at 2.36 V, ff and -40 C | 2.21 V, the nand2b still worst at 2.402 V | yes |
+| Latch reset PMOS lengthened from 0.15 to 1 um, so that the reset edge kicks the preamp outputs less past VDD | preamp input pair (OUTN to its body) at 2.265 V, ff and -40 C, preamp and latch extracted | 2.154 V, the nand2b worst at 2.309 V at -40 C and 2.369 V at 105 C | yes |
+
+The third attempt came from waveforms of the stress deck at ff and 105 C. When the StrongARM resets after a decision, its integration and regeneration nodes rise from ground to VDD in about 0.4 ns and lift both preamp outputs through the latch's input devices. With a large residue one preamp output already stands at VDD, and the kick took it from 1.965 V to 2.327 V. In copies of that deck with the schematic comparator, OUTN peaked at 2.166 V with 1 um reset devices, 2.309 V with a 2 um clock-inverter NMOS instead, 2.178 V with 34 fF from each preamp output to VSS, 2.101 V with both the long resets and those capacitors, 2.123 V with the long resets and a latch input pair of half the width, and 1.906 V with the long resets and a 5 uA sink on each preamp output. The capacitors slow the preamp's recovery from saturation, the narrower pair doubles the latch's share of the offset and noise, and the sinks lower the preamp's output common mode by 0.26 V, which starves the latch's NMOS input pair at ss and 1.62 V, so only the long resets were kept. The latch then decides 2 mV in 1.47, 2.57 and 1.04 ns at tt, ss and ff, against 1.39, 2.44 and 0.98 ns before (`signoff sim signoff/core.toml latch_decision --corner C --samples 0`, extracted latch).
+
 ## Substrate, BP load and well junctions of the drawn core
 
 carray has a VSS port, last in its port list, tied to a p+ tap ring on metal1 around the array and its buses, so the extracted wire capacitance to the substrate lands on VSS. Every testbench that instances carray must give it that node. Before the ring, Magic left this capacitance on an internal node, which signoff's extracted netlist ties to ground through 1 mOhm (`Rsubstrate untied_substrate 0 1m`), so the simulations already saw a grounded substrate and the array ratio did not move (+0.0188 % at tt before and after). The extracted holdcal and hvswitch have no such node, because their guard rings are tapped to VSS.
@@ -479,3 +482,86 @@ note: stress_pin_current is unmet and recorded as out of reach: doc/attempts/str
 ```
 
 `signoff run signoff/core.toml --release` in the same clone ended with `SIGNOFF PASS core`. The release is therefore not signed off while these two project rows stand unmet. Before the records of their attempts became files in `doc/attempts/`, both rows failed with "there is no file", because signoff reads each entry of out_of_reach as the path of a record.
+
+## One layout script a cell
+
+`layout/core.tcl` drew the three cells of the core in one script. Each drawn cell now has its own script under `layout/` (`carray.tcl`, `holdcal.tcl`, `hvswitch.tcl`, `dacdrv.tcl`, `preamp.tcl` and `latch.tcl`), and `layout/common.tcl` holds what they share: the rectangle, the port label, the kit device, the placement, the tap ring and the check that ends every script. `make layout` runs the six scripts one after another in Magic, and each prints its cell's DRC error count, LVS result, well faults and extraction time. A cell's script deletes only that cell's earlier files before it draws.
+
+## Well nets checked from the drawing
+
+LVS cannot see which net a deep n-well or an isolated p-well is on, because Magic extracts no junction for them and every NMOS body in both switch wells is BP (finding E2 of the design review). The schematic now states its intent in comment lines that the layout check reads, such as `* well XMS p-well BP deep n-well VIN`. After extraction the check flattens the cell, finds each named device by its placed cell, and reads with Magic's `getnode` the net of the isolated p-well and of the deep n-well under it. It also finds every other transistor of the flat extraction and fails if one of them sits over a deep n-well. Each cell with no such line must have no deep n-well at all. The check then measures each deep n-well region and its p-well by extracting them alone, and writes their areas, perimeters, nets and Magic's own linear capacitance to `build/layout/hvswitch_wells.txt`.
+
+`scripts/wells.tcl` turns that table into `circuits/hvswitch_wells.sp`. It ramps the kit's junction models (diode_ps2dn for a deep n-well, diode_pw2dn for a p-well) at tt from zero to 8.19 V of reverse bias in ngspice, integrates the charge, and writes the capacitance that moves it, less the share that Magic already extracts. `make wells` rewrites the committed file, and `make layout` fails when the drawing would write a different one. The drawn switch gives the same junctions as the hand-sized file did (29.5, 35.6 and 34.5 fF in all). The planted fault `tests/faults/turnoff_in_sampling_well.patch` draws XMOFF in the sampling device's well. DRC and LVS still pass, and `make layout` fails with "hvswitch XMOFF sits in p-well 'BP' over deep n-well 'VIN'" (`[[fault]]` turnoff_in_sampling_well of `signoff/core.toml`). The fault `sampling_body_on_vss` changes the schematic's well line with the drawing, and writes the junctions again, so that it still reaches its row.
+
+Because the junctions are written from the drawing, `signoff/carvolt.toml` no longer lists hvswitch_wells as a cell. Every bench includes it beside the extracted switch, as `signoff/core.toml` already did, so signoff no longer prints the transistor rows as met on the schematic on its account.
+
+## Reset release and reset during tracking
+
+Every register of the controller reset asynchronously, so a release of RST_N inside the recovery window of a rising edge could leave the counter anywhere (finding E1). The controller now has a reset synchroniser of two flip-flops on the rising edge. Reset takes effect at once and is released on the second rising edge after RST_N rises, and the next edge is R0 of the first calibration. The benches release RST_N two cycles earlier than before (603.75 ns), so R0 stays at 760 ns. A calibration result further than 15 LSB from the pedestal is refused and that conversion is made again, at most four times, after which every result is kept. The flow leaves RST_N untimed up to the synchroniser and times the synchroniser's output to every register by recovery and removal checks: 29.84 ns and 0.22 ns at the slow corner, 30.39 ns and 0.10 ns at the fast one, within the setup and hold figures (`tclsh scripts/flow.tcl`, one run). The controller's current rose from 37.5 to 39.8 uA.
+
+A reset during tracking lowered TRACK and raised HOLD in the same instant, while the switch takes several nanoseconds to turn off, so the hold device shorted the pin to ground (E4). HOLD now stays low in reset. TRACK still falls at once, and BP is grounded again by CAL at F0 of the first calibration. A reset during the search therefore lets BP float while the DAC resets, with TOPRST rising at once and bits 9 to 7 falling slowly as at R15. In a copy of the reset bench that asserted RST_N at R14 + 10 ns of a conversion at 8.19 V (code 1023) at ff, BP fell to -0.219 V, above the -0.3 V that the BP row holds, and X to 0.967 V (`signoff sim signoff/carvolt.toml reset --corner ff`, one recorded run, drawn core, preamp and latch extracted). The reset bench (`benches/reset_tracking.sp`) asserts RST_N 150 ns into tracking with 8.19 V on the pin through 50 Ohm. At ff the switch is off 2.0 ns after TRACK falls, HOLD or CAL first rises 661 ns after that, the overlap is 0 ns and the pin current peaks at 1.57 mA between the reset and the next calibration (`signoff sim signoff/carvolt.toml reset --corner ff`, drawn core extracted, dacdrv, preamp and latch schematics). The row reset_in_tracking_overlap holds the overlap to 0 ns.
+
+The logic bench releases RST_N at 27 phases of the clock period: on the rising edge itself, 1 ps after it, every 2.5 ns and 1 ps before the next edge. After each release R0 must be the third rising edge, or the fourth for a release on the edge, four calibration conversions must follow, and a planted +3 LSB shift must come out of a 300.5 LSB level as code 300. It also checks a refused result and a +20 LSB shift that is refused four times and then kept, and counts every instant at which HOLD or CAL is high with TRACK, reset included. The bench reads 534 checks passed and 0 unknown outputs over 8,053 sampled instants for the clock from power-up.
+
+## Make sim with TEMP set
+
+make exported every command-line variable to the tools it ran, and iverilog takes TEMP as its temporary folder, so `make sim CORNER=ss VDD=1.62 TEMP=-40` stopped at the controller's build with "Please check TMP or TMPDIR" (E3). The Makefile now keeps CORNER, VDD, TEMP, CLOCK and RELEASE out of the tools' environment. `tests/sim.test.tcl` builds the controller into an empty folder with TEMP=-40 set.
+
+## Slow fall of bits 9 to 7 only at R15
+
+The poly pull-up that delays the fall of bits 9 to 7 at R15 slowed every rejected trial too, so X overshot while the next bit rose (E5). A second pull-up of two PMOS in series, one gated by D and one by TOPRST, now bypasses the resistor while TOPRST is low. At R15 TOPRST rises with the DAC reset and the slow fall remains. The convert bench now prints X's peak during the searches and the margin of the slowest trial, the time from the moment X - Y stays within half an LSB of its value 1 ns before the decision edge to that instant.
+
+| Convert bench at ss, 1.62 V | X peak, before | after | Slowest trial margin, before | after |
+|---|---|---|---|---|
+| -40 C | 1.934 V | 1.764 V | 4.7 ns (bit 8) | 6.8 ns (bit 8) |
+| 105 C | 1.943 V | 1.771 V | 2.8 ns (bit 8) | 5.7 ns (bit 8) |
+
+Both come from `signoff sim signoff/carvolt.toml convert --corner ss --samples 0` with the drawn core extracted and dacdrv, preamp and latch schematics, before on a copy with the old dacdrv. Every level read within 0.5 LSB in all four runs.
+
+## Pin current at every corner
+
+The pin-current row ran only at ff, where the capacitances are smallest (E6). It now runs at tt, ss and ff, with the BP and bottom-plate rows (E8). With every block extracted but dacdrv, the pin draws 15.89 uA at tt, 18.25 uA at ss and 13.79 uA at ff at 8.19 V and 1 MS/s (`signoff sim signoff/carvolt.toml stress --corner C --samples 0`). At ss the 150 sampling units alone are about 1.8 pF and draw 14.7 uA. A sampling device of 28 um instead of 40 um saved 0.13 uA at ss for 31 % more on-resistance and was not kept (`doc/attempts/stress_pin_current_3.md`). The earlier third record, the well junctions sized from the drawn wells, changed the model of the junctions and not the design, so it no longer counts as an attempt.
+
+## Noise bench and the latch clock gate
+
+The noise bench gated the latch clock with an or2, while the product uses a nand2b (E7). It now drives the product's gate, with the clock held low and the enable high to decide or low to reset. At tt the estimate stayed at 0.202 mV on the schematic comparator. With the drawn preamp and latch it reads 0.179, 0.150 and 0.218 mV at tt, ss and ff (`signoff sim signoff/carvolt.toml noise --corner C`).
+
+## Drawn preamp
+
+`layout/preamp.tcl` draws the input pair as one diffusion row of 18 fingers of 5 um by 1 um, in units of two fingers round a drain in the order ABBA ABBA, with a dummy finger on TAIL at each end. All gate contacts sit on one side and go down to the INP and INN tracks, which run as neighbours on metal3 from the left edge. The drains go up to the OUTN and OUTP tracks, which run side by side to pins on the right edge, where the latch will sit. The tail and its reference share a row under the input tracks with a dummy at each end, the two 90 um loads run side by side over the pair with a dummy strip outside each, and the 315 um bias resistor is the generator's snake of five segments. The cell is 27.3 um by 111.8 um (3,086 um2).
+
+The dummies needed devices of their own in `circuits/preamp.sp` (XDPAIR, XDBIAS, XDTAIL, XDLOAD), because netgen here does not drop shorted dummies. The kit has no generator for a 1 um poly resistor, so the loads are drawn with the 0.69 um generator at w=1, which extracts as res_high_po with w=1, l=90. Each bend of the bias snake loses 0.22 um, so its segments are 63.18 um long. XMREF's comment held "L=1", which netgen read as a property, and now says "long channel".
+
+| Row (signoff/core.toml) | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Largest input offset, 8 mismatch samples | 15 mV | 1.109 mV | 1.102 mV | 1.120 mV | extracted |
+
+The offset comes from a DC sweep of INP by 50 mV in 0.1 mV steps with INN at VREF, both through 600 Ohm, each output loaded by a latch input device (`signoff sim signoff/core.toml preamp_offset --samples 8`). The gain reads 10.5, 10.1 and 10.4 at tt, ss and ff. The extraction gives INP and INN 15.1 fF each, OUTP and OUTN 12.0 and 12.2 fF, and 3.4 fF between the two input tracks.
+
+## Drawn latch
+
+`layout/latch.tcl` draws the StrongARM as a mirror image about its axis. On each side the input device stands on a column, with its cross-coupled NMOS above it, so that the integration node is one short metal1 link, the cross-coupled PMOS above that, and the two reset PMOS between the column and the axis. The four node capacitors sit outboard. INTP and INTN, and REGP and REGN, are drawn as exact mirror images, except where each drain crosses to the other side's gates, which one layer cannot mirror: REGP crosses 0.45 um above the middle of the gap and REGN 0.45 um below it. The clock inverter and the tail sit on the axis below the pair, and the inverted clock climbs the axis on metal3 to one strap over the four reset gates, away from INP, INN and the regeneration nodes. The decision inverters, the NOR latch and the output buffers stand in two mirrored rows above the core. The cell is 1,277 um2 with its tap ring.
+
+The tail is drawn as one 4 um finger, because with two 0.15 um fingers the generator puts a gate contact at each end and no strip can leave the device. LVS adds the widths, so the schematic keeps nf=2. A MIM capacitor must keep 1.34 um from unrelated metal3 (capm.11), which moved the integration nodes' via stacks. On the schematic, 0.1 fF of clock coupling to one regeneration node flips the 2 mV decision at ff, which is why the core is drawn as an exact mirror. The extraction gives INTP and INTN 3.640 and 3.641 fF, REGP and REGN 8.598 and 8.638 fF, and 0.130 and 0.119 fF from REGP and REGN to the inverted clock. With the reset devices lengthened to 1 um (the third attempt at the 1.8 V row) the columns moved 0.4 um outward and the capacitors with them.
+
+| Row (signoff/core.toml) | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Slower decision of +2 mV and -2 mV, clock edge to Q or QB | 10 ns | 1.47 ns | 2.57 ns | 1.04 ns | extracted |
+
+The bench drives the latch through the preamp's output impedance and clocks it through a kit nand2b, as the product does. A wrong or missing decision prints 1000 ns. Both signs of 0.2 mV were still decided correctly at every corner in scratch runs, so the drawn offset is under 0.2 mV. The planted fault `tests/faults/clock_beside_regp.patch` feeds the INP side's resets again through a metal2 spur beside REGP's drain column, about 0.3 fF of clock coupling to REGP alone. It passes DRC and LVS, and the row reads 1000 ns at tt, ss and ff (`signoff run signoff/core.toml`).
+
+## Drawn DAC drivers
+
+`layout/dacdrv.tcl` draws the 100 pF of VREF decoupling as one generator array of 5 by 4 MIM capacitors of 50 um by 50 um on the left, with the top plates joined on metal4 and the bottom plates filled into one VSS sheet. The eleven driver slices stand at the bottom right, B9 first and BT last. From the bottom up each slice holds its VDD predriver (with the pull-up and the bypass pair on bits 9 to 7), the NMOS and the lvt PMOS, each PMOS in its own n-well tapped to VREF, and a 4 um metal4 VREF strap runs along the PMOS row straight into the bank. The outputs fan into an 11-line metal3 bus at the array's 1.4 um pitch, BT on top and B9 lowest, which ends in pins on the right edge. The doubler and the level shifter stand above the drivers with their three 15 um capacitors, and the Y and X reset switches sit side by side at the top right, with RESETG feeding the middle of a bar so that both arms have the same length. X leaves on metal4 at the right edge at the height of the array's X pin. The cell is 421 um by 213 um (89,757 um2). Its extraction takes 0.24 s in Magic, and about 5.5 s in `signoff extract`.
+
+The three pull-up resistors are now named res_high_po_0p35, which Magic extracts for a 0.35 um poly resistor and which the kit's models give the same 140 kOhm at tt. The estimated loads CWG and CWY left the schematic. With the schematic's sizes the MSB group settled in 17.29 ns at ss on the extracted cells against the row's 15.6 ns. Swapping cells between runs gave 2.7 ns of that to the extracted array, hold devices and kit cells, and 1.1 ns to the extracted dacdrv, whose four 4 um fingers drive 5.5 % less than one 16 um device at ss and -40 C. The VREF PMOS of bits 9 to 5 were widened by 5/4 to 20, 10, 5, 2.5 and 1.25 um, so the groups keep one time constant. The planted fault `tests/faults/dac_bit8_on_vdd.patch` now changes the drawing with the circuit, and the extracted bit 8 PMOS has its source on VDD.
+
+| Row (signoff/core.toml) | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| X within 0.5 mV of its final value after D9 rises | 15.6 ns | 9.63 ns | 13.44 ns | 7.41 ns | extracted |
+
+The limit is half the trial, which leaves the other half to the preamp. The bench drives dacdrv with the extracted array and hold devices, VREF through 10 Ohm and 2 nH, and X and Y loaded by a preamp input device each (`signoff sim signoff/core.toml msb_settling --corner C --samples 0`). The extraction gives X 5.6 fF of wiring in dacdrv, 0.56 fF from X to Y and 1.04 fF from X to RESETG.
+
+## Wires between the blocks
+
+With every block drawn, the top level is the only place where wires are still estimated. `circuits/carvolt.sp` gives each wire that joins two blocks a capacitance to ground from its length in the plan's floor plan: 20 fF on X and on Y, 5 fF on BP and on each bottom-plate line, 3 fF on each preamp output, 20 fF on each control line and the clock, and 5 fF on each DAC line, the latch clock and the comparator output. The coupling of X to the bottom-plate lines, which would move the DAC's weights, has no estimate until the top level is drawn.
