@@ -131,7 +131,8 @@ flow.
        controller's timing. The predrivers of bits 9 to 7 pull up through a
        poly resistor, so these groups fall only once the reset switch
        conducts and take about 4 ns.
-     - stress bench, rows ``stress_bp_low`` and ``stress_bottom_plate_low``
+     - stress bench, rows ``stress_bp_low`` and ``stress_bottom_plate_low``,
+       -0.088 V and -0.232 V at worst (ff) in the CI run of f6c1b80
        at ff, -40 and 105 C, -0.076 V and -0.227 V on the extracted core in
        the CI run of 42ff866
    * - D4
@@ -264,19 +265,22 @@ flow.
      - The pin-current row runs at tt, ss and ff, and its worst (ss) is in
        the datasheet. The 1.8 V record has three design attempts, the last
        on the preamp's input pair (latch reset devices lengthened, kept).
-     - stress bench, rows ``stress_pin_current`` and
-       ``stress_low_voltage``, both out of reach with three recorded attempts
+     - stress bench, rows ``stress_pin_current`` (18.25 uA at ss in the CI
+       run of f6c1b80) and ``stress_low_voltage`` (2.39 V at ff), both out of
+       reach with three recorded attempts
    * - E7
      - The noise bench gated the latch clock with an or2, while the product
        uses a nand2b.
      - minor
      - The noise bench drives the product's nand2b.
-     - noise bench, row ``comparator_noise``
+     - noise bench, row ``comparator_noise``, 0.179, 0.150 and 0.217 mV at
+       tt, ss and ff with the preamp and latch extracted (CI run of f6c1b80)
    * - E8
      - The BP and bottom-plate rows ran only at ff.
      - minor
      - Both rows run at tt, ss and ff.
-     - stress bench, rows ``stress_bp_low`` and ``stress_bottom_plate_low``
+     - stress bench, rows ``stress_bp_low`` and ``stress_bottom_plate_low``,
+       -0.088 V and -0.232 V at worst (ff) in the CI run of f6c1b80
    * - E9
      - The front end's SFDR was read under a numerical floor, 82.5 to
        84.3 dB with device bypass.
@@ -284,4 +288,6 @@ flow.
      - The floor was resolved once on the extracted front end at tighter
        tolerance, and CI keeps its faster setting, which still meets the
        row.
-     - recorded frontend runs in the design notes
+     - recorded frontend runs in the design notes: 86.62 dB at tt at
+       reltol=3e-5 without bypass, against 81.95 dB with CI's settings in the
+       CI run of f6c1b80

@@ -9,8 +9,8 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 power-manage
 - bottom-plate sampling, so the switch's own charge injection does not reach the result
 - offset calibration at power-up, total error within 0.5 LSB at every corner in transistor simulation
 - 1 MS/s from a 16 MHz clock, 16 cycles a conversion
-- about 62 uA from VDD at 1 MS/s, reference current excluded
-- drawn core (switch, hold devices and capacitor array) in one Magic script, DRC and LVS clean
+- about 69 uA from VDD at 1 MS/s at tt, reference current excluded
+- every analog block drawn by its own Magic script, DRC and LVS clean, well nets checked from the drawing
 
 ## Block diagram
 
@@ -80,7 +80,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors hi
 
 ## Electrical characteristics
 
-Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means the switch, the hold devices, the capacitor array and the kit's standard cells simulated from their Magic extraction, with dacdrv, the preamp and the latch as schematics. Unless noted, the figures come from the CI run of commit 8553557 (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
+Each figure gives its limit, the corners it covers and what it comes from. "Extracted" means every analog block (the switch, the hold devices, the capacitor array, the DAC drivers, the preamp and the latch) and the kit's standard cells simulated from their Magic extraction, with the switch's well junctions written from its drawn wells and estimated wires between the blocks. Unless noted, the figures come from the CI run of commit f6c1b80 (`signoff run signoff/carvolt.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
@@ -89,31 +89,39 @@ Each figure gives its limit, the corners it covers and what it comes from. "Extr
 | Total error after calibration | five levels 0.2 to 7.8 V, tt, ss, ff | 0.5 LSB at each | 3 LSB | extracted |
 | Total error after calibration | tt | 0.5 LSB | 1.5 LSB | extracted |
 | Total error after calibration | 8 mismatch samples at tt | 0.5 to 1.0 LSB | 3 LSB | extracted |
-| Total error after calibration | ff at 1.62 V and 105 C, ss at 1.62 V and 105 C | 1.0, 0.5 LSB | 3 LSB | extracted |
-| Total error after calibration | 64 levels 0.05 to 8.15 V, tt, ss, ff | 0.96, 0.96, 1.32 LSB | | model, `make records` |
-| Calibration code shift | tt, ss, ff and 8 mismatch samples | 1 LSB at most | 15 LSB | extracted |
-| SNDR | 0.2 to 7.8 V sine near 491 kHz, tt, ss, ff | 59.61, 59.94, 58.79 dB | 55 dB (58 dB stretch) | model |
-| Model against transistors | five levels, tt, ss, ff | 0 LSB | 1 LSB | model and extracted |
-| DNL, INL | 65,536-sample histogram, tt, ss, ff | 0.26 LSB, 0.24 LSB at most | | model, `make records` |
-| Front-end SFDR | 0.2 to 7.8 V sine near 490 kHz, 128 samples, tt, ss, ff | 83.39, 82.52, 84.32 dB | 62 dB | extracted |
-| Comparator noise at X | tt, ss, ff | 0.202, 0.165, 0.250 mV rms | 0.35 mV | estimate from .noise, schematic |
-| Supply current at 1 MS/s | tt, reference current excluded | 62.0 uA | 300 uA | extracted |
-| Supply current with the controller | tt, controller from the flow's power report | 99.5 uA | 300 uA | extracted and flow |
-| Largest g5v0d10v5 gate-to-channel voltage | ff at -40 and 105 C, 0 to 8.19 V | 4.48 V | 5.5 V | extracted |
-| Largest g5v0d10v5 drain-to-source voltage | ff at -40 and 105 C, 0 to 8.19 V | 8.61 V | 10.5 V | extracted |
-| Largest voltage on a 1.8 V device | ff at -40 and 105 C, 0 to 8.19 V | 2.33 V | 1.98 V (project row) | extracted, unmet |
-| Pin current at 8.19 V | ff, 1 MS/s | 13.79 uA | 13 uA (project row) | extracted, unmet |
-| Lowest BP and lowest DAC bottom plate | ff from power-up, 0 to 8.19 V | -0.076 V, -0.227 V | -0.3 V (project rows) | extracted |
+| Total error after calibration | ff at 1.62 V and 105 C, ss at 1.62 V and 105 C | 0.5, 0.5 LSB | 3 LSB | extracted |
+| Total error after calibration | reset released 0.1 ns before a rising edge, tt | 1.0 LSB | 3 LSB | extracted, `make sim RELEASE=edge` |
+| Total error after calibration | 64 levels 0.05 to 8.15 V, tt, ss, ff | 0.96, 0.96, 1.32 LSB | | model, `make records` at 0f5b0c6 |
+| Calibration code shift | tt, ss, ff and 8 mismatch samples | 1, 1, 0 LSB, 0 to 3 LSB | 15 LSB | extracted |
+| SNDR | 0.2 to 7.8 V sine near 491 kHz, tt, ss, ff | 59.87, 59.98, 59.08 dB | 55 dB (58 dB stretch) | model |
+| Model against transistors | five levels, tt, ss, ff | 0, 0, 1 LSB | 1 LSB | model and extracted |
+| DNL, INL | 65,536-sample histogram, tt, ss, ff | 0.26 LSB, 0.24 LSB at most | | model, `make records` at 0f5b0c6 |
+| Front-end SFDR | 0.2 to 7.8 V sine near 490 kHz, 128 samples, tt, ss, ff | 81.95, 85.86, 84.92 dB | 62 dB | extracted, CI's settings, which read low |
+| Front-end SFDR | the same at tt, reltol=3e-5, 2 ns step, no bypass | 86.62 dB | | extracted, one recorded run |
+| Comparator noise at X | tt, ss, ff | 0.179, 0.150, 0.217 mV rms | 0.35 mV | estimate from .noise, extracted |
+| Comparator input offset | preamp alone, 8 mismatch samples at tt, ss and ff | 1.12 mV at most | 15 mV | extracted |
+| Latch decision on 2 mV | tt, ss, ff | 1.47, 2.57, 1.04 ns | 10 ns | extracted |
+| MSB trial settling at X to 0.5 mV | tt, ss, ff | 9.63, 13.44, 7.41 ns | 15.6 ns | extracted |
+| Supply current at 1 MS/s | tt, reference current excluded | 68.6 uA | 300 uA | extracted |
+| Supply current at 1 MS/s | ss, ff | 53.4, 89.0 uA | | extracted |
+| Supply current with the controller | tt, controller from the flow's power report | 108.4 uA | 300 uA | extracted and flow |
+| Largest g5v0d10v5 gate-to-channel voltage | ff at -40 and 105 C, 0 to 8.19 V | 4.21 V | 5.5 V | extracted |
+| Largest g5v0d10v5 drain-to-source voltage | ff at -40 and 105 C, 0 to 8.19 V | 8.26 V | 10.5 V | extracted |
+| Largest voltage on a 1.8 V device | ff at -40 and 105 C, 0 to 8.19 V | 2.39 V | 1.98 V (project row) | extracted, unmet |
+| Pin current at 8.19 V, 1 MS/s | tt, ss, ff | 15.89, 18.25, 13.80 uA | 13 uA (project row) | extracted, unmet |
+| Lowest BP and lowest DAC bottom plate | tt, ss, ff from power-up, 0 to 8.19 V | -0.088 V, -0.232 V at worst (ff) | -0.3 V (project rows) | extracted |
+| HOLD or CAL high while the switch conducts | reset in tracking at 8.19 V, ff | 0 ns | 0 ns (project row) | extracted |
 | Switch on-resistance at 8.19 V | tt, ss, ff | 113.4, 139.7, 115.1 Ohm | 300 Ohm | extracted cell alone |
 | Hold settling of BP from 8.19 V to 2 mV | tt, ss, ff | 6.1, 9.0, 4.6 ns | 31.25 ns | extracted cell alone |
 | DAC over sampling capacitance, error from 1024/150 | tt, ss, ff | +0.019, +0.015, +0.023 % | 0.05 % | extracted cell alone |
-| Controller timing slack, 5 % derate | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), setup and hold | 11.77 and 0.75 ns, 17.56 and 0.22 ns | 0 ns | flow |
+| Controller timing slack, 5 % derate | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), setup and hold | 11.55 and 0.22 ns, 17.56 and 0.10 ns | 0 ns | flow |
+| Reset release, recovery and removal slack | slow and fast | 29.84 and 0.22 ns, 30.39 and 0.10 ns | 0 ns | flow |
 
-The 1.8 V device row and the pin current row are the project's own and are unmet after three recorded attempts each (`doc/attempts/`).
+The 1.8 V device row and the pin current row are the project's own and are unmet after three recorded attempts each (`doc/attempts/`). The model records come from the model of commit 0f5b0c6, before every block was drawn.
 
 ## Supply current by block
 
-The table splits the supply current at 1 MS/s over the blocks, averaged over the five conversions of the convert bench at tt, with the drawn core and the kit's standard cells extracted. It comes from one run of the convert bench's tt deck with a sense source in each block's VDD line, outside CI. The controller's share comes from the flow's power report at 16 MHz (typical Liberty, 1.8 V), because the transistor benches run the controller in d_cosim.
+The table splits the supply current at 1 MS/s over the blocks, averaged over the five conversions of the convert bench at tt, with the drawn core and the kit's standard cells extracted. It comes from one run of the convert bench's tt deck with a sense source in each block's VDD line, outside CI, at commit 8553557, before dacdrv, the preamp and the latch were drawn. With every block drawn the convert bench reads 68.6 uA in all (CI run of f6c1b80), and the split was not measured again. The controller's share comes from the flow's power report at 16 MHz (typical Liberty, 1.8 V), because the transistor benches run the controller in d_cosim, and it is now 39.8 uA.
 
 | Block | Current |
 |---|---|
@@ -154,14 +162,17 @@ The histogram holds about 64 samples a code, so its own counting noise is near 0
 
 ## Layout
 
-The drawn core is the capacitor array, the hold and calibration devices and the high-voltage switch, each drawn by `make layout` with zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match. dacdrv, the preamp and the latch are schematics, and the controller has been through the OpenROAD flow as a separate block.
+Every analog block is drawn, each by its own Magic script in `make layout`, with zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and the net of every deep n-well and isolated p-well checked against the schematic. The controller has been through the OpenROAD flow as a separate block. The top level is not drawn yet, so the wires between the blocks carry estimated capacitances in `circuits/carvolt.sp`.
 
-| Cell | Width | Height | Area |
-|---|---|---|---|
-| carray | 199.7 um | 147.3 um | 0.029 mm2 |
-| hvswitch | 220.9 um | 83.7 um | 0.018 mm2 |
-| holdcal | 8.2 um | 10.3 um | 84 um2 |
-| carvolt_ctrl (routed, flow) | 95.0 um | 95.0 um | 0.009 mm2 |
+| Cell | Width | Height | Area | Matching |
+|---|---|---|---|---|
+| carray | 199.7 um | 147.3 um | 0.029 mm2 | common centroid by columns, dummy ring |
+| hvswitch | 220.9 um | 83.7 um | 0.018 mm2 | sampling device alone in its wells |
+| holdcal | 8.2 um | 10.3 um | 84 um2 | |
+| dacdrv | 421.0 um | 213.2 um | 0.090 mm2 | drivers in bus order at the array's pitch, reset switches side by side |
+| preamp | 27.5 um | 112.0 um | 3,086 um2 | input pair ABBA ABBA with end dummies, loads side by side with dummies |
+| latch | 29.1 um | 43.9 um | 1,277 um2 | StrongARM core mirrored about its axis |
+| carvolt_ctrl (routed, flow) | 95.0 um | 95.0 um | 0.009 mm2 | |
 
 ![Capacitor array](carray.png)
 
@@ -169,12 +180,18 @@ The drawn core is the capacitor array, the hold and calibration devices and the 
 
 ![Hold and calibration devices](holdcal.png)
 
+![DAC drivers and VREF decoupling](dacdrv.png)
+
+![Preamplifier](preamp.png)
+
+![Latch](latch.png)
+
 ## Integration notes
 
 VREF. The DAC inverters run from VREF, and dacdrv carries 100 pF of decoupling on it. The converter was simulated with VREF driven through 10 Ohm and 2 nH, which with the 100 pF forms a damped network of about 1 ns. The MSB trial draws 8.4 mV from that network, and the droop settles with a time constant of 4.8 ns, well inside the 31 ns before the decision (model bench, extracted core, tt). A reference with more source impedance lengthens that settling and must still settle the worst step within the half cycle. The reference current is not part of the supply current above.
 
 Clock. The X and Y reset switches are boosted by a doubler that CLK drives, so CLK must run for at least 0.5 us before RST_N rises. With the clock started only at the release, the reset gate reached 2.70 V at the first sample at ss and -40 C against the 2.6 V that the switch needs (`make sim CORNER=ss VDD=1.62 TEMP=-40 CLOCK=release`, one run, extracted array and hold devices with the switch as a schematic).
 
-Pin current. Each sample charges the 150-unit sampling capacitor and the switch's side of BP from zero to VIN, so the pin draws a current in proportion to VIN and the sample rate. At 8.19 V and 1 MS/s it draws 13.79 uA at ff and 105 C (stress bench, extracted core), more than the 13 uA that the project aims at. Its source must settle the sample within the 219 ns tracking window. The figures were taken with 50 Ohm at the pin.
+Pin current. Each sample charges the 150-unit sampling capacitor and the switch's side of BP from zero to VIN, so the pin draws a current in proportion to VIN and the sample rate. At 8.19 V and 1 MS/s it draws 18.25 uA at ss, the worst corner because its capacitors are largest, 15.89 uA at tt and 13.80 uA at ff (stress bench, every block extracted), more than the 13 uA that the project aims at. Its source must settle the sample within the 219 ns tracking window. The figures were taken with 50 Ohm at the pin.
 
 Reset. RST_N acts at once and is released through the controller's synchroniser, so it needs no timing against CLK. A reset asserted in the middle of tracking with 8.19 V on the pin turns the switch off 2.0 ns after TRACK falls, while HOLD and CAL stay low until the next calibration, and the pin current peaks at 1.57 mA between the reset and the next calibration (reset bench at ff, 1.98 V and 105 C, drawn core extracted).

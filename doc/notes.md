@@ -410,7 +410,7 @@ No block stopped working and no row was missed at these crossings. The one failu
 
 `make flow` runs the stock ORFS flow on sky130hd up to the final report, with no GDS stream, since no figure needs it. Yosys reads the SystemVerilog through its built-in slang frontend (SYNTH_HDL_FRONTEND = slang), so no Verilog copy is made. The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a hold margin of 0.1 ns and seed 7. The script then loads the final database and its extracted SPEF in one OpenROAD session per corner, with a 5 % early and late derate.
 
-The comparator and RST_N are timed from the falling edge, 10 ns late at most and 1 ns at least, because the StrongARM decides while the clock is low and reset is released while it is low. Outputs are loaded with 5 fF (a kit buffer and a short wire) and must arrive 12.5 ns before the next rising edge. A clock uncertainty of 0.5 ns on hold, as well as on setup, made the flow insert 73 delay buffers, so the hold uncertainty is 0.05 ns.
+The comparator is timed from the falling edge, 10 ns late at most and 1 ns at least, because the StrongARM decides while the clock is low. RST_N was timed the same way until the controller gained its reset synchroniser (see the note on the reset release). Outputs are loaded with 5 fF (a kit buffer and a short wire) and must arrive 12.5 ns before the next rising edge. A clock uncertainty of 0.5 ns on hold, as well as on setup, made the flow insert 73 delay buffers, so the hold uncertainty is 0.05 ns.
 
 | Figure | Value |
 |---|---|
@@ -505,7 +505,7 @@ The logic bench releases RST_N at 27 phases of the clock period: on the rising e
 
 ## Make sim with TEMP set
 
-make exported every command-line variable to the tools it ran, and iverilog takes TEMP as its temporary folder, so `make sim CORNER=ss VDD=1.62 TEMP=-40` stopped at the controller's build with "Please check TMP or TMPDIR" (E3). The Makefile now keeps CORNER, VDD, TEMP, CLOCK and RELEASE out of the tools' environment. `tests/sim.test.tcl` builds the controller into an empty folder with TEMP=-40 set.
+make exported every command-line variable to the tools it ran, and iverilog takes TEMP as its temporary folder, so `make sim CORNER=ss VDD=1.62 TEMP=-40` stopped at the controller's build with "Please check TMP or TMPDIR" (E3). The Makefile now keeps CORNER, VDD, TEMP, CLOCK and RELEASE out of the tools' environment. `tests/sim.test.tcl` builds the controller into an empty folder with TEMP=-40 set. On a fresh clone of commit f6c1b80, `make sim CORNER=ss VDD=1.62 TEMP=-40` built the controller and the layout and converted the five levels within 1.0 LSB at 57.3 uA, with a calibration shift of 0 LSB, in 3.5 minutes (every block extracted, the kit's standard cells from their SPICE netlists). `make model CORNER=ss` on the same clone read an SNDR of 59.98 dB in 1.2 minutes.
 
 ## Slow fall of bits 9 to 7 only at R15
 
@@ -565,3 +565,20 @@ The limit is half the trial, which leaves the other half to the preamp. The benc
 ## Wires between the blocks
 
 With every block drawn, the top level is the only place where wires are still estimated. `circuits/carvolt.sp` gives each wire that joins two blocks a capacitance to ground from its length in the plan's floor plan: 20 fF on X and on Y, 5 fF on BP and on each bottom-plate line, 3 fF on each preamp output, 20 fF on each control line and the clock, and 5 fF on each DAC line, the latch clock and the comparator output. The coupling of X to the bottom-plate lines, which would move the DAC's weights, has no estimate until the top level is drawn.
+
+## Front-end SFDR past its numerical floor
+
+The frontend bench reads the front end under a numerical floor with its CI settings, reltol=1e-3, a 10 ns maximum step and device bypass (E9). With every block extracted it was run once at tt without device bypass and with a 2 ns maximum step, at three tolerances, in copies of the project (`signoff sim signoff/carvolt.toml frontend --corner tt --samples 0`, one run each, 128 samples).
+
+| Settings | SFDR | Second harmonic | Fifth harmonic | CPU time |
+|---|---|---|---|---|
+| CI: reltol=1e-3, 10 ns step, bypass (CI run of f6c1b80) | 81.95 dB | -81.9 dBc | -89.8 dBc | 10.5 min of wall time on the shared machine |
+| reltol=3e-4, 2 ns step | 87.19 dB | -91.2 dBc | -87.2 dBc | 21.5 min |
+| reltol=1e-4, 2 ns step | 86.72 dB | -90.5 dBc | -86.7 dBc | 30.7 min |
+| reltol=3e-5, 2 ns step | 86.62 dB | -92.4 dBc | -86.6 dBc | 37.6 min |
+
+The last two agree within 0.1 dB, so the front end's SFDR at tt is about 86.6 dB, set by the fifth harmonic. CI keeps its own settings, which read 5 dB low but still meet the 62 dB row by 20 dB.
+
+## Reset release on a clock edge on transistors
+
+`make sim RELEASE=edge` releases RST_N 0.1 ns before the rising edge at 635 ns. At tt the synchroniser took the release on that edge (the first sampling instant fell at 1011 ns, as after a release at a falling edge), the calibration read four raw codes of 63 and the five levels read within 1.0 LSB, the 0.2 V level, which lies on a code edge, one code higher than after a release at a falling edge (`make sim RELEASE=edge`, one run, every block extracted). The run took 4.3 minutes of CPU.
