@@ -559,6 +559,9 @@ The three pull-up resistors are now named res_high_po_0p35, which Magic extracts
 | Row (signoff/core.toml) | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | X within 0.5 mV of its final value after D9 rises | 15.6 ns | 9.63 ns | 13.44 ns | 7.41 ns | extracted |
+| The same, with the widened PMOS | | 7.15 ns | 10.39 ns | 10.90 ns | schematic (`--schematic`) |
+
+At ff X overshoots its final value slightly and relaxes with a time constant near 4 ns, by 0.87 mV on the schematic and 0.37 mV extracted, which is why the schematic reads slower there.
 
 The limit is half the trial, which leaves the other half to the preamp. The bench drives dacdrv with the extracted array and hold devices, VREF through 10 Ohm and 2 nH, and X and Y loaded by a preamp input device each (`signoff sim signoff/core.toml msb_settling --corner C --samples 0`). The extraction gives X 5.6 fF of wiring in dacdrv, 0.56 fF from X to Y and 1.04 fF from X to RESETG.
 
