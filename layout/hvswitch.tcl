@@ -128,12 +128,6 @@ proc hvswitch::reach {net x} {
     set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
-# Drop a via1 with the m1 landing that its rules ask for
-proc hvswitch::via {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Run an m2 line up from a point to a via2 on a net's track
 proc hvswitch::stub {x from net} {
     set to [track $net]
@@ -190,7 +184,7 @@ proc hvswitch::transistor {name kind w l nf left nets {join ""}} {
     set via [expr {$x + $half_width + 0.45}]
     set first [expr {$x - $pitch * ($nf - 1) / 2.0}]
     rect metal1 [expr {$first - 0.1}] [expr {$y - 0.115}] [expr {$via + 0.16}] [expr {$y + 0.115}]
-    via $via $y
+    via1 $via $y
     stub $via [expr {$y - 0.16}] $gate
 
     # Widen the lower gate contacts, which are under the minimum m1 area on thin devices
@@ -302,15 +296,15 @@ proc hvswitch::draw {} {
                 # Same net, so the rail runs on into the ring
                 rect metal1 [expr {[lindex $ring 0] - 0.115}] -0.115 $left 0.115
             } else {
-                via $left 0.0
+                via1 $left 0.0
                 stub $left -0.16 $net
             }
             set tap [expr {[lindex $ring 0] + 0.6}]
-            via $tap [lindex $ring 3]
+            via1 $tap [lindex $ring 3]
             stub $tap [expr {[lindex $ring 3] - 0.16}] $ring_net
             set cursor [expr {$right + 3.2}]
         } else {
-            via $left 0.0
+            via1 $left 0.0
             stub $left -0.16 $net
             set cursor [expr {$right + 3.0}]
         }

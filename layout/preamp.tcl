@@ -66,9 +66,8 @@ proc preamp::name_net {net x1 y1 x2 y2} {
 
 # Drop a via1 with its landings on m1 and m2
 proc preamp::via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    ::via1 $x $y
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Drop a via2 with its landings on m2 and m3
@@ -76,13 +75,6 @@ proc preamp::via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.215}] [expr {$x + 0.14}] [expr {$y + 0.215}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Drop a via3 with its landings on m3 and m4
-proc preamp::via3 {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # Return the x of a row's strip

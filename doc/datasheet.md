@@ -194,4 +194,4 @@ Clock. The X and Y reset switches are boosted by a doubler that CLK drives, so C
 
 Pin current. Each sample charges the 150-unit sampling capacitor and the switch's side of BP from zero to VIN, so the pin draws a current in proportion to VIN and the sample rate. At 8.19 V and 1 MS/s it draws 18.25 uA at ss, the worst corner because its capacitors are largest, 15.89 uA at tt and 13.80 uA at ff (stress bench, every block extracted), more than the 13 uA that the project aims at. Its source must settle the sample within the 219 ns tracking window. The figures were taken with 50 Ohm at the pin.
 
-Reset. RST_N acts at once and is released through the controller's synchroniser, so it needs no timing against CLK. A reset asserted in the middle of tracking with 8.19 V on the pin turns the switch off 2.0 ns after TRACK falls, while HOLD and CAL stay low until the next calibration, and the pin current peaks at 1.57 mA between the reset and the next calibration (reset bench at ff, 1.98 V and 105 C, drawn core extracted).
+Reset. RST_N acts at once and is released through the controller's synchroniser, so it needs no timing against CLK. A reset asserted in the middle of tracking with 8.19 V on the pin turns the switch off 2.0 ns after TRACK falls, while HOLD and CAL stay low until the next calibration, and the pin current peaks at 1.55 mA between the reset and the next calibration (reset bench at ff, 1.98 V and 105 C, every block extracted, CI run of f6c1b80).

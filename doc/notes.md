@@ -485,7 +485,7 @@ note: stress_pin_current is unmet and recorded as out of reach: doc/attempts/str
 
 ## One layout script a cell
 
-`layout/core.tcl` drew the three cells of the core in one script. Each drawn cell now has its own script under `layout/` (`carray.tcl`, `holdcal.tcl`, `hvswitch.tcl`, `dacdrv.tcl`, `preamp.tcl` and `latch.tcl`), and `layout/common.tcl` holds what they share: the rectangle, the port label, the kit device, the placement, the tap ring and the check that ends every script. `make layout` runs the six scripts one after another in Magic, and each prints its cell's DRC error count, LVS result, well faults and extraction time. A cell's script deletes only that cell's earlier files before it draws.
+`layout/core.tcl` drew the three cells of the core in one script. Each drawn cell now has its own script under `layout/` (`carray.tcl`, `holdcal.tcl`, `hvswitch.tcl`, `dacdrv.tcl`, `preamp.tcl` and `latch.tcl`), and `layout/common.tcl` holds what they share: the rectangle, the port label, the kit device, the placement, the tap ring, the via1 and via3 with their landings, and the check that ends every script. The via2 and the routing over a device row stay in each cell's script, because their landings and tracks differ from cell to cell. `make layout` runs the six scripts one after another in Magic, and each prints its cell's DRC error count, LVS result, well faults and extraction time. A cell's script deletes only that cell's earlier files before it draws.
 
 ## Well nets checked from the drawing
 
@@ -501,7 +501,7 @@ Every register of the controller reset asynchronously, so a release of RST_N ins
 
 A reset during tracking lowered TRACK and raised HOLD in the same instant, while the switch takes several nanoseconds to turn off, so the hold device shorted the pin to ground (E4). HOLD now stays low in reset. TRACK still falls at once, and BP is grounded again by CAL at F0 of the first calibration. A reset during the search therefore lets BP float while the DAC resets, with TOPRST rising at once and bits 9 to 7 falling slowly as at R15. In a copy of the reset bench that asserted RST_N at R14 + 10 ns of a conversion at 8.19 V (code 1023) at ff, BP fell to -0.219 V, above the -0.3 V that the BP row holds, and X to 0.967 V (`signoff sim signoff/carvolt.toml reset --corner ff`, one recorded run, drawn core, preamp and latch extracted). The reset bench (`benches/reset_tracking.sp`) asserts RST_N 150 ns into tracking with 8.19 V on the pin through 50 Ohm. At ff the switch is off 2.0 ns after TRACK falls, HOLD or CAL first rises 661 ns after that, the overlap is 0 ns and the pin current peaks at 1.57 mA between the reset and the next calibration (`signoff sim signoff/carvolt.toml reset --corner ff`, drawn core extracted, dacdrv, preamp and latch schematics). The row reset_in_tracking_overlap holds the overlap to 0 ns.
 
-The logic bench releases RST_N at 27 phases of the clock period: on the rising edge itself, 1 ps after it, every 2.5 ns and 1 ps before the next edge. After each release R0 must be the third rising edge, or the fourth for a release on the edge, four calibration conversions must follow, and a planted +3 LSB shift must come out of a 300.5 LSB level as code 300. It also checks a refused result and a +20 LSB shift that is refused four times and then kept, and counts every instant at which HOLD or CAL is high with TRACK, reset included. The bench reads 534 checks passed and 0 unknown outputs over 8,053 sampled instants for the clock from power-up.
+The logic bench releases RST_N at 27 phases of the clock period: on the rising edge itself, 1 ps after it, every 2.5 ns and 1 ps before the next edge. After each release R0 must be the third rising edge, or the fourth for a release on the edge, four calibration conversions must follow, and a planted +3 LSB shift must come out of a 300.5 LSB level as code 300. It also checks a refused result and a +20 LSB shift that is refused four times and then kept, and counts every instant at which HOLD or CAL is high with TRACK, reset included. The bench reads 534 checks passed and 0 unknown outputs over 8,053 sampled instants for the clock from power-up, and 534 checks for the clock from release (`signoff sim signoff/carvolt.toml logic`, and the same in the CI run of f6c1b80).
 
 ## Make sim with TEMP set
 
@@ -585,3 +585,17 @@ The last two agree within 0.1 dB, so the front end's SFDR at tt is about 86.6 dB
 ## Reset release on a clock edge on transistors
 
 `make sim RELEASE=edge` releases RST_N 0.1 ns before the rising edge at 635 ns. At tt the synchroniser took the release on that edge (the first sampling instant fell at 1011 ns, as after a release at a falling edge), the calibration read four raw codes of 63 and the five levels read within 1.0 LSB, the 0.2 V level, which lies on a code edge, one code higher than after a release at a falling edge (`make sim RELEASE=edge`, one run, every block extracted). The run took 4.3 minutes of CPU.
+
+## Failures met while the repairs were made
+
+The model bench stopped at its capacitance deck once hvswitch_wells was no longer a cell, with "unknown subckt" on the well junctions, because its decks took every block from signoff's netlist. The capacitance and switch decks now include `circuits/hvswitch_wells.sp` themselves, and `model/model.tcl` keeps that include.
+
+The reset bench's first measures failed, because ngspice's control language cannot read a deck's `.param` values, so `td=$&tassert` and `{vdd/2}` were empty. The bench now gives the reset time as a number and compares each control line with half of the saved VDD.
+
+After the synchroniser was added, the logic bench checked the second and later runs against snapshots of the run before. Its record of each edge waits 5 ns before it stores, and it took the old edge count at the falling edge on which the next run started. The count is now reset when reset is asserted, before any edge of the new run.
+
+The convert bench's first reading of the trial margin gave 0 ns, because X - Y was read on the decision edge itself, where the latch's kickback already moves it by about 0.3 mV. It is now read 1 ns before the edge.
+
+With the comparator held high, the controller's smoke deck calibrates on results of 0, which the controller now refuses four times. The deck now expects eight calibration conversions and the release two edges before R0.
+
+Lengthening the latch's reset PMOS put their guard rings 0.18 um from those of the cross-coupled devices (diff/tap.3 and li.3). The core's columns moved 0.4 um outward, and its capacitors with them to keep 1.34 um from unrelated metal3 (capm.11).
