@@ -505,7 +505,7 @@ The logic bench releases RST_N at 27 phases of the clock period: on the rising e
 
 ## Make sim with TEMP set
 
-make exported every command-line variable to the tools it ran, and iverilog takes TEMP as its temporary folder, so `make sim CORNER=ss VDD=1.62 TEMP=-40` stopped at the controller's build with "Please check TMP or TMPDIR" (E3). The Makefile now keeps CORNER, VDD, TEMP, CLOCK and RELEASE out of the tools' environment. `tests/sim.test.tcl` builds the controller into an empty folder with TEMP=-40 set. On a fresh clone of commit f6c1b80, `make sim CORNER=ss VDD=1.62 TEMP=-40` built the controller and the layout and converted the five levels within 1.0 LSB at 57.3 uA, with a calibration shift of 0 LSB, in 3.5 minutes (every block extracted, the kit's standard cells from their SPICE netlists). `make model CORNER=ss` on the same clone read an SNDR of 59.98 dB in 1.2 minutes.
+make exported every command-line variable to the tools it ran, and iverilog takes TEMP as its temporary folder, so `make sim CORNER=ss VDD=1.62 TEMP=-40` stopped at the controller's build with "Please check TMP or TMPDIR" (E3). The Makefile now keeps CORNER, VDD, TEMP, CLOCK and RELEASE out of the tools' environment. `tests/sim.test.tcl` builds the controller into an empty folder with TEMP=-40 set. On a fresh clone of commit f6c1b80, `make sim CORNER=ss VDD=1.62 TEMP=-40` built the controller and the layout and converted the five levels within 1.0 LSB at 57.3 uA, with a calibration shift of 0 LSB, in 3.5 minutes (every block extracted, the kit's standard cells from their SPICE netlists). `make model CORNER=ss` on the same clone read an SNDR of 59.98 dB in 1.2 minutes. On fresh clones of commit 0f0acfe the same two commands gave the same figures, and `make sim CLOCK=release` and `make sim RELEASE=edge` at tt converted within 1.0 LSB at 68.2 uA, with the reset gate at 3.43 and 3.45 V at the first sampling instant.
 
 ## Slow fall of bits 9 to 7 only at R15
 
