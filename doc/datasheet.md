@@ -7,7 +7,7 @@ Carvolt is a 10-bit, 1 MS/s successive-approximation ADC for SKY130 power-manage
 - 0 to 8.19 V input range on a 1.8 V supply, no divider and no load on the rail beyond the sampling charge
 - nfet_g5v0d10v5 sampling device in deep n-well with its body on the capacitor side and its well on the pin, gate held one supply above the input
 - bottom-plate sampling, so the switch's own charge injection does not reach the result
-- offset calibration at power-up, total error within 0.5 LSB at every corner in transistor simulation
+- offset calibration at power-up, total error within the specification's 3 LSB at tt, ss and ff on transistors, and 1.32 LSB at most over 64 levels in the model
 - 1 MS/s from a 16 MHz clock, 16 cycles a conversion
 - about 69 uA from VDD at 1 MS/s at tt, reference current excluded
 - every analog block drawn by its own Magic script, DRC and LVS clean, well nets checked from the drawing
@@ -87,10 +87,10 @@ Each figure gives its limit, the corners it covers and what it comes from. "Extr
 | Resolution | | 10 bits | | |
 | Full scale | VREF = 1.2 V | 8.192 V, 8.0 mV a code | | design |
 | Total error after calibration | five levels 0.2 to 7.8 V, tt, ss, ff | 0.5 LSB at each | 3 LSB | extracted |
-| Total error after calibration | tt | 0.5 LSB | 1.5 LSB | extracted |
-| Total error after calibration | 8 mismatch samples at tt | 0.5 to 1.0 LSB | 3 LSB | extracted |
-| Total error after calibration | ff at 1.62 V and 105 C, ss at 1.62 V and 105 C | 0.5, 0.5 LSB | 3 LSB | extracted |
-| Total error after calibration | reset released 0.1 ns before a rising edge, tt | 1.0 LSB | 3 LSB | extracted, `make sim RELEASE=edge` |
+| Total error after calibration | five levels, tt | 0.5 LSB | 1.5 LSB | extracted |
+| Total error after calibration | five levels, 8 mismatch samples at tt | 0.5 to 1.0 LSB | 3 LSB | extracted |
+| Total error after calibration | five levels, ff at 1.62 V and 105 C, ss at 1.62 V and 105 C | 0.5, 0.5 LSB | 3 LSB | extracted |
+| Total error after calibration | five levels, reset released 0.1 ns before a rising edge, tt | 1.0 LSB | 3 LSB | extracted, `make sim RELEASE=edge` |
 | Total error after calibration | 64 levels 0.05 to 8.15 V, tt, ss, ff | 0.96, 0.96, 1.32 LSB | | model, `make records` at 0f5b0c6 |
 | Calibration code shift | tt, ss, ff and 8 mismatch samples | 1, 1, 0 LSB, 0 to 3 LSB | 15 LSB | extracted |
 | SNDR | 0.2 to 7.8 V sine near 491 kHz, tt, ss, ff | 59.87, 59.98, 59.08 dB | 55 dB (58 dB stretch) | model |
@@ -116,6 +116,10 @@ Each figure gives its limit, the corners it covers and what it comes from. "Extr
 | DAC over sampling capacitance, error from 1024/150 | tt, ss, ff | +0.019, +0.015, +0.023 % | 0.05 % | extracted cell alone |
 | Controller timing slack, 5 % derate | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), setup and hold | 11.55 and 0.22 ns, 17.56 and 0.10 ns | 0 ns | flow |
 | Reset release, recovery and removal slack | slow and fast | 29.84 and 0.22 ns, 30.39 and 0.10 ns | 0 ns | flow |
+
+The offset correction removes a whole number of codes, so a fraction of an LSB of offset remains in every code. Three of the five levels of the total-error rows (0.2, 4.0 and 7.8 V) lie on a code edge and two (2.1 and 5.9 V) halfway between two edges, so they read 0.5 or 1.0 LSB according to the side of an edge on which that remainder falls. At an arbitrary level the error lies between 0.5 and 1 LSB before any nonlinearity, and the model reads up to 1.32 LSB over 64 levels.
+
+The controller subtracts the calibrated offset s from the raw code and limits the result to 0 to 1023. A positive s leaves the top s codes unused and a negative s the bottom |s| codes, so an input within s LSB of full scale reads 1023 - s. Because s is the rounded mean of the four calibration code shifts, it is no larger than the code shift row, 0 to 3 LSB over the mismatch samples.
 
 The 1.8 V device row and the pin current row are the project's own and are unmet after three recorded attempts each (`doc/attempts/`). The model records come from the model of commit 0f5b0c6, before every block was drawn.
 
@@ -152,7 +156,7 @@ The real-number model (`model/carvolt_model.sv`) runs the controller's own RTL a
 | Missing codes | 0 | 0 | 0 |
 | Total error, 64 levels from 0.05 to 8.15 V | 0.96 LSB | 0.96 LSB | 1.32 LSB |
 
-The histogram holds about 64 samples a code, so its own counting noise is near 0.12 LSB rms. With a code shift of -1 in calibration, as every corner reads, code 0 is never given. With a positive code shift code 1023 would never be given. The model holds no mismatch.
+The histogram holds about 64 samples a code, so its own counting noise is near 0.12 LSB rms. Its end codes are those that the calibrated offset leaves in use, as the electrical characteristics describe. The model holds no mismatch.
 
 ![Model output spectrum](spectrum.png)
 

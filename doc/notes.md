@@ -468,7 +468,7 @@ The convert bench's levels lie on code edges or halfway between two, 7.8 V being
 
 ## Histogram end codes
 
-The first histogram record stopped because the model never gave code 0. The calibration at tt reads a code shift of -1, so DOUT = raw + 1 and the lowest raw code, 0, comes out as 1. With a negative code shift the converter never gives 0, and with a positive one never 1023. The linearity record now takes the end codes from the record and checks that the sine clips at both of them (an end bin at least four times its neighbour). Its sine runs from 34 mV below ground, which only the model can take.
+The first histogram record stopped because the model never gave code 0. In that record the model's calibration at tt read a code shift of -1, so DOUT was raw + 1 and the lowest raw code, 0, came out as 1. An offset of s codes leaves |s| codes unused at one end of the range (Carvolt datasheet, "Electrical characteristics"). The linearity record now takes the end codes from the record and checks that the sine clips at both of them (an end bin at least four times its neighbour). Its sine runs from 34 mV below ground, which only the model can take.
 
 ## Release run
 
