@@ -2,6 +2,7 @@
 
 set model_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $model_root scripts spectrum.tcl]
+source [file join $model_root scripts cosim.tcl]
 
 namespace eval model {
     variable root $::model_root
@@ -53,7 +54,7 @@ proc model::simulate {name deck} {
                 error "$deck includes $cell, which the bench does not list among its cells"
             }
         }
-        lappend body [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $line]
+        lappend body [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] [cosim::localise $line $root $folder]]
     }
     set channel [open [file join $folder run.sp] w]
     puts $channel [lindex $lines 0]
@@ -73,6 +74,7 @@ proc model::simulate {name deck} {
     if {$status} {
         error "ngspice failed on $deck, see [file join $folder run.log]"
     }
+    cosim::check_log $log
     foreach line [split $log "\n"] {
         if {[regexp {^\s*(Error|error|Fatal|fatal)\M} $line] || [regexp {Timestep too small|singular matrix} $line]} {
             error "ngspice reported '[string trim $line]' on $deck, see [file join $folder run.log]"

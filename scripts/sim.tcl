@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts codes.tcl]
+source [file join $root scripts cosim.tcl]
 
 namespace eval sim {
     variable corners {tt ss ff sf fs}
@@ -70,7 +71,7 @@ proc sim::deck {root folder corner supply temperature clock {drawn {}} {release 
         }
         set bench [string map [list $schematic [file join $root build extracted $cell.spice]] $bench]
     }
-    set bench [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] $bench]
+    set bench [string map [list {$ROOT} $root {$PDK_ROOT} $env(PDK_ROOT)] [cosim::localise $bench $root $folder]]
     if {$clock eq "release"} {
         if {![regsub -line {^\.param clock_start=.*$} $bench {.param clock_start=634.5n} bench]} {
             error "the convert bench has no clock_start parameter"
@@ -127,6 +128,7 @@ proc sim::run {root corner supply temperature {clock power} {release fall}} {
     set channel [open [file join $folder run.log] r]
     set log [read $channel]
     close $channel
+    cosim::check_log $log
     if {[regexp -line {^.*(Error|error:|Fatal).*$} $log line]} {
         error "ngspice reported '$line', see [file join $folder run.log]"
     }

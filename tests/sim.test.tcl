@@ -68,6 +68,54 @@ expect "the default release stays on the falling edge at 603.75 ns" 0 {
     }
 }
 
+puts "sim: the co-simulated controller"
+expect "the deck names the controller by a lowercase path in the run folder" 0 {
+    sim::deck $root $folder tt 1.8 27 power
+    set channel [open [file join $folder run.sp] r]
+    set deck [read $channel]
+    close $channel
+    if {![regexp {sim_args=\["\./carvolt_ctrl_cosim\.vvp"\]} $deck] || [string first $root/build/rtl $deck] >= 0} {
+        error "the deck does not name ./carvolt_ctrl_cosim.vvp"
+    }
+    if {![file isfile [file join $folder carvolt_ctrl_cosim.vvp]]} {
+        error "no controller copied into $folder"
+    }
+}
+set source [file join $root build tests sim Cosim]
+set target [file join $root build tests sim cosim_run]
+file delete -force $source $target
+file mkdir $source $target
+set channel [open [file join $source Ctrl_Test.vvp] w]
+puts $channel "binary"
+close $channel
+set line {.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/tests/sim/Cosim/Ctrl_Test.vvp"] delay=0.1n}
+expect "a binary under a folder with capitals is copied to a lowercase name" 0 {
+    set result [cosim::localise $line $root $target]
+    if {$result ne {.model ctrl d_cosim simulation="ivlng" sim_args=["./ctrl_test.vvp"] delay=0.1n}} {
+        error "gave '$result'"
+    }
+    if {![file isfile [file join $target ctrl_test.vvp]]} {
+        error "no copy in $target"
+    }
+}
+expect "a line without a co-simulator stays as it is" 0 {
+    if {[cosim::localise {.include $ROOT/circuits/carvolt.sp} $root $target] ne {.include $ROOT/circuits/carvolt.sp}} {
+        error "the line changed"
+    }
+}
+expect "a binary that is not built is refused" 1 {
+    cosim::localise [string map {Ctrl_Test Missing} $line] $root $target
+}
+expect "a log that could not open the binary is refused" 1 {
+    cosim::check_log "Circuit: test\n/tmp/Folder/ctrl.vvp: Unable to open input file.\n"
+}
+expect "a log with mismatched co-simulator ports is refused" 1 {
+    cosim::check_log "Instance: a.xdut.actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n"
+}
+expect "a log of a started co-simulator passes" 0 {
+    cosim::check_log "Circuit: test\nUsing KLU as Direct Linear Solver\nidd_ua = 68.6\n"
+}
+
 puts "sim: the controller builds with TEMP set, as make sim's options set it"
 set empty [file join $root build tests sim rtl_temp]
 file delete -force $empty

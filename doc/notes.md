@@ -586,6 +586,10 @@ The last two agree within 0.1 dB, so the front end's SFDR at tt is about 86.6 dB
 
 `make sim RELEASE=edge` releases RST_N 0.1 ns before the rising edge at 635 ns. At tt the synchroniser took the release on that edge (the first sampling instant fell at 1011 ns, as after a release at a falling edge), the calibration read four raw codes of 63 and the five levels read within 1.0 LSB, the 0.2 V level, which lies on a code edge, one code higher than after a release at a falling edge (`make sim RELEASE=edge`, one run, every block extracted). The run took 4.3 minutes of CPU.
 
+## Controller binary under a folder with capitals
+
+In a clean clone under `/tmp/Carvolt_CI/Main` the agreement bench's transistor run at tt printed "Unable to open input file" for the controller and then waited without using the CPU until it was stopped 20 minutes later. The bench wrote the controller's path from the project root into `sim_args`, which ngspice lowercases, and the ivlng co-simulator hangs instead of failing when its binary is missing. Signoff's own decks name a copy in the run folder, so only the agreement bench and `make sim` were hit. Both now copy the binary into the run folder under a lowercase name (`scripts/cosim.tcl`) and fail on a log that says the co-simulator did not start. The agreement bench then read 0 LSB at tt in the same folder (`signoff sim signoff/carvolt.toml agreement --corner tt --samples 0` under `/tmp/Check_Caps/Main`, every block extracted).
+
 ## Failures met while the repairs were made
 
 The model bench stopped at its capacitance deck once hvswitch_wells was no longer a cell, with "unknown subckt" on the well junctions, because its decks took every block from signoff's netlist. The capacitance and switch decks now include `circuits/hvswitch_wells.sp` themselves, and `model/model.tcl` keeps that include.
