@@ -6,8 +6,8 @@ calculation, and again later from the plan and the specification alone. Each
 finding below gives its failing case, its severity, the fix or the reason for
 none, and the bench or test that covers it. Findings R1 to R9 come from the
 first review, S1 from the second, D1 to D10 from the review of the built
-converter and E1 to E9 from the review of the drawn core, the model and the
-flow.
+converter, E1 to E9 from the review of the drawn core, the model and the
+flow, and F1 from a reading of the datasheet against the project's runs.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +291,9 @@ flow.
      - recorded frontend runs in the design notes: 86.62 dB at tt at
        reltol=3e-5 without bypass, against 81.95 dB with CI's settings in the
        CI run of f6c1b80
+   * - F1
+     - The datasheet gave 0.5 LSB total error at every level, one unused end
+       code, and a VREF step from before dacdrv was drawn.
+     - minor
+     - Figures narrowed to the runs behind them.
+     - none, documents only

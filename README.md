@@ -66,7 +66,7 @@ The drawn cells are also held alone in `signoff/core.toml`, which passed whole i
 
 The 1.8 V device row equals the highest supply, so every CMOS output that a fast input edge pushes past its rail, and every stack node that floats between two off devices, misses it. The pin current is set by everything on BP that the pin charges each sample: at ss the 150 sampling units alone draw 14.7 uA. Both rows carry three recorded attempts (`doc/attempts/`, named by `out_of_reach` in `signoff/carvolt.toml`).
 
-The whole `.ci/run` of commit f6c1b80 took 21.1 minutes on 8 cores and 117.9 minutes of CPU, while two single-threaded frontend runs of the design notes shared the machine. The CI run of commit 0f0acfe, after the cell scripts began to share their vias (the extracted netlists are the same), gave every figure above unchanged in 16.0 minutes and 98.7 minutes of CPU (97.2 user and 1.5 system) on an otherwise idle machine. In that run the longest benches are the three frontend runs, 8.1 to 8.7 minutes each, then the 13 convert runs at about 2.9 minutes each. By its CPU time the run needs about 50 minutes of two cores, inside CI's two-hour limit. This is an estimate, and no run was made on two cores.
+The whole `.ci/run` of commit f6c1b80 took 21.1 minutes on 8 cores and 117.9 minutes of CPU, while two single-threaded frontend runs of the design notes shared the machine. The CI run of commit 0f0acfe, after the cell scripts began to share their vias (the extracted netlists are the same), gave every figure above unchanged in 16.0 minutes and 98.7 minutes of CPU (97.2 user and 1.5 system) on an otherwise idle machine. In that run the longest benches are the three frontend runs, 8.1 to 8.7 minutes each, then the 13 convert runs at about 2.9 minutes each. By its CPU time the run needs about 50 minutes of two cores, inside CI's two-hour limit. This is an estimate, and no run was made on two cores. The CI run of commit f5bdcea, on a clean clone in a folder whose path has capitals, gave every figure above unchanged in 10.3 minutes and 60.4 minutes of CPU, with 538 tests passed and none failed.
 
 The datasheet (`doc/datasheet.md`) gives the same figures with the model's records: linearity, SNDR against amplitude and frequency, and the total error over the range.
 

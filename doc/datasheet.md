@@ -192,7 +192,7 @@ Every analog block is drawn, each by its own Magic script in `make layout`, with
 
 ## Integration notes
 
-VREF. The DAC inverters run from VREF, and dacdrv carries 100 pF of decoupling on it. The converter was simulated with VREF driven through 10 Ohm and 2 nH, which with the 100 pF forms a damped network of about 1 ns. The MSB trial draws 8.4 mV from that network, and the droop settles with a time constant of 4.8 ns, well inside the 31 ns before the decision (model bench, extracted core, tt). A reference with more source impedance lengthens that settling and must still settle the worst step within the half cycle. The reference current is not part of the supply current above.
+VREF. The DAC inverters run from VREF, and dacdrv carries 100 pF of decoupling on it. The converter was simulated with VREF driven through 10 Ohm and 2 nH, which with the 100 pF forms a damped network of about 1 ns. The MSB trial draws a step of 9.52 mV from that network at tt, and the droop settles with a time constant of 4.3 ns, well inside the 31 ns before the decision. The step is largest at ff (10.5 mV, 3.3 ns) and the settling slowest at ss (7.8 mV, 6.1 ns). These figures come from the model bench's reference deck with every block extracted, in the CI run of commit f5bdcea. A reference with more source impedance lengthens that settling and must still settle the worst step within the half cycle. The reference current is not part of the supply current above.
 
 Clock. The X and Y reset switches are boosted by a doubler that CLK drives, so CLK must run for at least 0.5 us before RST_N rises. With the clock started only at the release, the reset gate reached 2.70 V at the first sample at ss and -40 C against the 2.6 V that the switch needs (`make sim CORNER=ss VDD=1.62 TEMP=-40 CLOCK=release`, one run, extracted array and hold devices with the switch as a schematic).
 
