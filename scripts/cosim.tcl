@@ -21,9 +21,7 @@ proc cosim::localise {text root folder} {
 
 # Fail on a co-simulator that ngspice could not start
 proc cosim::check_log {log} {
-    foreach line [split $log "\n"] {
-        if {[regexp {Unable to open input file|mismatched XSPICE/co-simulator} $line]} {
-            error "ngspice could not start the co-simulated controller: [string trim $line]"
-        }
+    if {[regexp -line {^.*(Unable to open input file|mismatched XSPICE/co-simulator).*$} $log line]} {
+        error "ngspice could not start the co-simulated controller: [string trim $line]"
     }
 }

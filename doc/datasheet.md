@@ -117,9 +117,9 @@ Each figure gives its limit, the corners it covers and what it comes from. "Extr
 | Controller timing slack, 5 % derate | slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), setup and hold | 11.55 and 0.22 ns, 17.56 and 0.10 ns | 0 ns | flow |
 | Reset release, recovery and removal slack | slow and fast | 29.84 and 0.22 ns, 30.39 and 0.10 ns | 0 ns | flow |
 
-The offset correction removes a whole number of codes, so a fraction of an LSB of offset remains in every code. Three of the five levels of the total-error rows (0.2, 4.0 and 7.8 V) lie on a code edge and two (2.1 and 5.9 V) halfway between two edges, so they read 0.5 or 1.0 LSB according to the side of an edge on which that remainder falls. At an arbitrary level the error lies between 0.5 and 1 LSB before any nonlinearity, and the model reads up to 1.32 LSB over 64 levels.
+The offset correction removes a whole number of codes, so a fraction of an LSB of offset remains in every code. Three of the five levels of the total-error rows (0.2, 4.0 and 7.8 V) lie on a code edge and two (2.1 and 5.9 V) halfway between two edges, so they read 0.5 or 1.0 LSB according to the side of an edge on which that remainder falls. At an arbitrary level the error lies between 0.5 and 1 LSB before any nonlinearity, and the model reads up to 1.32 LSB over 64 levels (`make records` at 0f5b0c6).
 
-The controller subtracts the calibrated offset s from the raw code and limits the result to 0 to 1023. A positive s leaves the top s codes unused and a negative s the bottom |s| codes, so an input within s LSB of full scale reads 1023 - s. Because s is the rounded mean of the four calibration code shifts, it is no larger than the code shift row, 0 to 3 LSB over the mismatch samples.
+The controller subtracts the calibrated offset s from the raw code and limits the result to 0 to 1023. A positive s leaves the top s codes unused and a negative s the bottom |s| codes, so an input within s LSB of full scale reads 1023 - s. Because s is the rounded mean of the four calibration code shifts, it is no larger than the code shift row, 0 to 3 LSB over the mismatch samples (extracted, CI runs of f6c1b80 and f5bdcea).
 
 The 1.8 V device row and the pin current row are the project's own and are unmet after three recorded attempts each (`doc/attempts/`). The model records come from the model of commit 0f5b0c6, before every block was drawn.
 

@@ -588,7 +588,7 @@ The last two agree within 0.1 dB, so the front end's SFDR at tt is about 86.6 dB
 
 ## Controller binary under a folder with capitals
 
-In a clean clone under `/tmp/Carvolt_CI/Main` the agreement bench's transistor run at tt printed "Unable to open input file" for the controller and then waited without using the CPU until it was stopped 20 minutes later. The bench wrote the controller's path from the project root into `sim_args`, which ngspice lowercases, and the ivlng co-simulator hangs instead of failing when its binary is missing. Signoff's own decks name a copy in the run folder, so only the agreement bench and `make sim` were hit. Both now copy the binary into the run folder under a lowercase name (`scripts/cosim.tcl`) and fail on a log that says the co-simulator did not start. The agreement bench then read 0 LSB at tt in the same folder (`signoff sim signoff/carvolt.toml agreement --corner tt --samples 0` under `/tmp/Check_Caps/Main`, every block extracted).
+In a clean clone under `/tmp/Carvolt_CI/Main` the agreement bench's transistor run at tt printed "Unable to open input file" for the controller and then waited without using the CPU until it was stopped 20 minutes later. The bench wrote the controller's path from the project root into `sim_args`, which ngspice lowercases, and the ivlng co-simulator hangs instead of failing when its binary is missing. Signoff's own decks name a copy in the run folder, so only the agreement bench and `make sim` were hit. Both now copy the binary into the run folder under a lowercase name (`scripts/cosim.tcl`) and fail on a log that says the co-simulator did not start. The agreement bench then read 0 LSB at tt in the same folder (`signoff sim signoff/carvolt.toml agreement --corner tt --samples 0` under `/tmp/Check_Caps/Main`, every block extracted). On fresh clones of commit c729e11 under folders with capitals, `make sim CORNER=ss VDD=1.62 TEMP=-40` (57.3 uA), `make sim CLOCK=release` and `make sim RELEASE=edge` each converted the five levels within 1.0 LSB with the copied controller, and `make model CORNER=ss` read 59.98 dB (every block extracted).
 
 ## Failures met while the repairs were made
 
